@@ -1,0 +1,30 @@
+* noise: noise figure of the LNA at 5.8 GHz, referred to a 290 K source
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 {vdd}
+REN ENSRC EN 1k
+VON ON 0 1
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* 50 ohm source and load, both noiseless, so that only the LNA's own noise is counted
+VEMF EMF 0 dc 0 ac 1
+RSRC EMF IN 50 noisy=0
+RLOAD OUT 0 50 noisy=0
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+.control
+op
+ac lin 1 5.8e9 5.8e9
+noise v(OUT) VEMF lin 1 5.8e9 5.8e9
+write noise.raw ac1.all noise1.all
+.endc

@@ -1,0 +1,32 @@
+* pdown: the LNA put to sleep by EN at 1 us, 5 us long
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 PULSE({vdd} 0 1u 2n 2n 10 20)
+REN ENSRC EN 1k
+VON ON 0 PULSE(1 0 1u 10n 10n 10 20)
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* 50 ohm terminations through the pads
+RSRC IN 0 50
+RLOAD OUT 0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+.options method=gear reltol=1e-4
+.control
+tran 2n 5u
+let isupply = i(v.xsup.vammeter) + i(viref)
+meas tran iavg avg isupply from=4u to=5u
+let idd_ua = 1e6*iavg
+meas tran v_iref_max_v max v(iref)
+print idd_ua
+.endc

@@ -1,0 +1,27 @@
+* Bench fixtures shared by the LNA testbenches
+
+* Supply pin: 1 nH, 0.2 ohm bond wire from the board supply, with an ammeter
+.subckt rig_supply BOARD VCC
+LBOND BOARD 1 1n
+RBOND 1 2 0.2
+VAMMETER 2 VCC 0
+.ends rig_supply
+
+* Ground return: an exposed paddle with several down-bonds, 50 pH in all
+.subckt rig_ground VSS
+LDOWN VSS 0 50p
+.ends rig_ground
+
+* Bond pad, 80 fF to the die's ground (the kit's bondpad model has none)
+.subckt rig_pad PAD VSS
+XPAD PAD VSS cparasitic c=80f
+.ends rig_pad
+
+* 100 uA reference, an sg13_hv_pmos mirror from VCC whose sink follows ON (0 to 1 V).
+* The pull-up cuts the mirror off hard once the sink has stopped.
+.subckt rig_reference VCC IREF ON
+GSINK DIODE 0 ON 0 100u
+RPULL VCC DIODE 10meg
+XMA DIODE DIODE VCC VCC sg13_hv_pmos w=20u l=1u ng=2
+XMB IREF DIODE VCC VCC sg13_hv_pmos w=20u l=1u ng=2
+.ends rig_reference

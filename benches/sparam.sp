@@ -1,0 +1,41 @@
+* sparam: two-port S-parameters of the LNA, 5.0 to 6.5 GHz
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 {vdd}
+REN ENSRC EN 1k
+VON ON 0 1
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* ports through the pads
+V1 IN 0 dc 0 ac 1 portnum 1 z0 50
+V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+.control
+op
+let ic1_ma = 1e3*(@q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic])
+let vce1_v = v(xdut.xcore.xamp.mid) - v(xdut.emit)
+let vcas_v = v(xdut.xcore.vcas)
+print ic1_ma vce1_v vcas_v
+sp lin 61 5.0e9 6.5e9 1
+let s21 = db(S_2_1)
+let s11 = db(S_1_1)
+let s22 = db(S_2_2)
+let s12 = db(S_1_2)
+meas sp s21_db find s21 at=5.8e9
+meas sp s12_db find s12 at=5.8e9
+meas sp s11_db max s11 from=5.725e9 to=5.85e9
+meas sp s22_db max s22 from=5.725e9 to=5.85e9
+meas sp nf_sp_db find nf at=5.8e9
+meas sp nfmin_db find nfmin at=5.8e9
+.endc

@@ -1,0 +1,29 @@
+* stab: Rollett K and |delta| of the LNA, 0.5 to 20 GHz
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 {vdd}
+REN ENSRC EN 1k
+VON ON 0 1
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* ports through the pads
+V1 IN 0 dc 0 ac 1 portnum 1 z0 50
+V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+* 625 points a decade gives 1000 log points over the range
+.control
+op
+sp dec 625 0.5e9 20e9
+write stab.raw S_1_1 S_1_2 S_2_1 S_2_2
+.endc

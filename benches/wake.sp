@@ -1,0 +1,36 @@
+* wake: the LNA woken by EN at 100 ns, 4 us long
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 PULSE(0 {vdd} 100n 2n 2n 10 20)
+REN ENSRC EN 1k
+VON ON 0 PULSE(0 1 100n 10n 10n 10 20)
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* 50 ohm terminations through the pads
+RSRC IN 0 50
+RLOAD OUT 0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+.options method=gear reltol=1e-4
+.control
+tran 1n 4u
+let ile = i(l.xdut.xle.l1)
+let vcas = v(xdut.xcore.vcas)
+let en = v(en)
+let psupply = v(board)*(i(v.xsup.vammeter) + i(viref))
+meas tran pavg avg psupply from=3.5u to=4u
+let pdc_mw = 1e3*pavg
+meas tran v_iref_max_v max v(iref)
+print pdc_mw
+write wake.raw en ile vcas
+.endc

@@ -1,0 +1,25 @@
+* Q1 with its base-emitter capacitor Cex, and the cascode Q2
+
+.subckt lna_amp BASE EMIT COLL VCAS VSS
+
+* Q1, 4 x Nx=9: 36 unit emitters against Qref's one, so 3.4 mA from 100 uA
+XQ1A MID BASE EMIT VSS npn13G2 Nx=9
+XQ1B MID BASE EMIT VSS npn13G2 Nx=9
+XQ1C MID BASE EMIT VSS npn13G2 Nx=9
+XQ1D MID BASE EMIT VSS npn13G2 Nx=9
+
+* Cex: C_T = Cin + Cex near 550 fF puts X_CT near 50 ohm at 5.8 GHz.
+* Cin of Q1 is about 190 fF at 3.4 mA, so K = Cin/C_T is near 0.35.
+XCEX BASE EMIT cap_cmim w=15.4u l=15.4u
+
+* Q2, 2 x Nx=10
+XQ2A COLL VCAS MID VSS npn13G2 Nx=10
+XQ2B COLL VCAS MID VSS npn13G2 Nx=10
+
+* wire loads
+XWB BASE VSS cparasitic c=15f
+XWE EMIT VSS cparasitic c=15f
+XWM MID VSS cparasitic c=10f
+XWC COLL VSS cparasitic c=15f
+XWV VCAS VSS cparasitic c=5f
+.ends lna_amp

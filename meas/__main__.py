@@ -1,0 +1,171 @@
+"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,tone} RAW ..."""
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from .noise import noise_density_v2, noise_figure_db, noise_figure_from_input_db
+from .raw import find_plot, read_raw
+from .settle import crossing_time, final_value, relative_band, settle_time
+from .stability import stability
+from .tone import tone_amplitude, transducer_gain_db
+
+FREQ_TOLERANCE = 0.01
+NF_AGREEMENT_DB = 0.01
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def nearest_point(freq, target, tolerance, what):
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > tolerance * target:
+        raise ValueError(f"{what} has no point within {tolerance:.0%} of {target:g} Hz "
+                         f"(nearest {freq[index]:g} Hz)")
+    return index
+
+
+def run_stab(args):
+    plot = find_plot(read_raw(args.raw), ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"])
+    result = stability(plot["frequency"], plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"])
+    report("k_min", result["k_min"])
+    report("delta_max", result["delta_max"])
+    report("k_min_ghz", result["k_min_freq"] / 1e9)
+
+
+def run_noise(args):
+    if (args.out is None) != (args.emf is None):
+        raise ValueError("--out and --emf must be given together")
+    plots = read_raw(args.raw)
+    spectra = find_plot(plots, ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                        name_contains="noise spectral density")
+    freq = spectra["frequency"]
+    index = nearest_point(freq, args.freq, FREQ_TOLERANCE, "noise plot")
+    nf_input = noise_figure_from_input_db(noise_density_v2(spectra, "inoise_spectrum")[index],
+                                          args.rs, args.t0)
+    if args.out is None:
+        report("nf_db", nf_input)
+        return
+
+    sweep = find_plot(plots, ["frequency", args.out, args.emf], name_contains="ac analysis")
+    ac_index = nearest_point(sweep["frequency"], freq[index], 1e-6, "AC plot")
+    gain = sweep[args.out][ac_index] / sweep[args.emf][ac_index]
+    nf = noise_figure_db(noise_density_v2(spectra, "onoise_spectrum")[index], gain, args.rs, args.t0)
+
+    # a mismatch means .noise names another input source or output node than the gain
+    if abs(nf - nf_input) > NF_AGREEMENT_DB:
+        raise ValueError(f"NF from onoise and gain ({nf:.4f} dB) disagrees with NF from inoise "
+                         f"({nf_input:.4f} dB): .noise must name the EMF source and {args.out}")
+    report("nf_db", nf)
+
+
+def enable_edge(time, enable, final_window):
+    enable_final = final_value(time, enable, final_window)
+    if not enable_final > 0:
+        raise ValueError(f"the enable ends at {enable_final:g}, it never rises")
+    start = crossing_time(time, enable, enable_final / 2, rising=True)
+    if time[-1] - final_window < start:
+        raise ValueError("the final window begins before the enable edge")
+    return start
+
+
+def settle_after(time, signal, start, band_rel, band_abs, final_window):
+    final = final_value(time, signal, final_window)
+    band = relative_band(band_rel, final) if band_rel is not None else band_abs
+    return settle_time(time, signal, start, band, final=final)
+
+
+def run_settle(args):
+    if not re.fullmatch(r"[A-Za-z_]\w*", args.name):
+        raise ValueError(f"--name '{args.name}' is not a plain identifier")
+    plot = find_plot(read_raw(args.raw), ["time", args.signal, args.en])
+    time = plot["time"]
+    start = enable_edge(time, plot[args.en], args.final_window)
+    seconds = settle_after(time, plot[args.signal], start, args.band_rel, args.band_abs, args.final_window)
+    report(args.name, seconds * 1e9)
+
+
+def run_wake(args):
+    plot = find_plot(read_raw(args.raw), ["time", args.en, args.current, args.vcas])
+    time = plot["time"]
+    start = enable_edge(time, plot[args.en], args.final_window)
+    current = settle_after(time, plot[args.current], start, 0.02, None, args.final_window)
+    cascode = settle_after(time, plot[args.vcas], start, None, 0.01, args.final_window)
+    report("ic_settle_ns", current * 1e9)
+    report("vcas_settle_ns", cascode * 1e9)
+    report("settle_ns", max(current, cascode) * 1e9)
+
+
+def run_tone(args):
+    plot = find_plot(read_raw(args.raw), ["time", args.out, args.emf])
+    time = plot["time"]
+    out = tone_amplitude(time, plot[args.out], args.freq, args.t_from, args.t_to)
+    emf = tone_amplitude(time, plot[args.emf], args.freq, args.t_from, args.t_to)
+    report("gain_db", transducer_gain_db(out, emf))
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m meas")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    stab = commands.add_parser("stab", help="least Rollett K and greatest |delta| of an .sp plot")
+    stab.add_argument("raw")
+    stab.set_defaults(run=run_stab)
+
+    noise = commands.add_parser("noise", help="noise figure at one frequency")
+    noise.add_argument("raw")
+    noise.add_argument("--freq", type=float, required=True)
+    noise.add_argument("--out", help="AC output vector, e.g. v(out)")
+    noise.add_argument("--emf", help="AC vector of the EMF node, e.g. v(emf)")
+    noise.add_argument("--rs", type=float, default=50.0)
+    noise.add_argument("--t0", type=float, default=290.0)
+    noise.set_defaults(run=run_noise)
+
+    settle = commands.add_parser("settle", help="settling time after the enable edge")
+    settle.add_argument("raw")
+    settle.add_argument("--signal", required=True)
+    settle.add_argument("--en", required=True)
+    band = settle.add_mutually_exclusive_group(required=True)
+    band.add_argument("--band-rel", type=float)
+    band.add_argument("--band-abs", type=float)
+    settle.add_argument("--name", required=True)
+    settle.add_argument("--final-window", type=float, default=0.5e-6)
+    settle.set_defaults(run=run_settle)
+
+    wake = commands.add_parser("wake", help="collector current and cascode base settling after the enable edge")
+    wake.add_argument("raw")
+    wake.add_argument("--en", required=True)
+    wake.add_argument("--current", required=True, help="Q1's emitter current, within 2 %% of final")
+    wake.add_argument("--vcas", required=True, help="cascode base, within 10 mV of final")
+    wake.add_argument("--final-window", type=float, default=0.5e-6)
+    wake.set_defaults(run=run_wake)
+
+    tone = commands.add_parser("tone", help="transducer gain of a tone")
+    tone.add_argument("raw")
+    tone.add_argument("--out", required=True)
+    tone.add_argument("--emf", required=True)
+    tone.add_argument("--freq", type=float, required=True)
+    tone.add_argument("--from", dest="t_from", type=float, required=True)
+    tone.add_argument("--to", dest="t_to", type=float, required=True)
+    tone.set_defaults(run=run_tone)
+
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except (ValueError, OSError) as error:
+        print(f"meas {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
