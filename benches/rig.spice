@@ -8,8 +8,9 @@ VAMMETER 2 VCC 0
 .ends rig_supply
 
 * Ground return: an exposed paddle with several down-bonds, 50 pH in all
+.param lground=50p
 .subckt rig_ground VSS
-LDOWN VSS 0 50p
+LDOWN VSS 0 {lground}
 .ends rig_ground
 
 * Bond pad, 80 fF to the die's ground (the kit's bondpad model has none)

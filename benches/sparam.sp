@@ -38,4 +38,5 @@ meas sp s11_db max s11 from=5.725e9 to=5.85e9
 meas sp s22_db max s22 from=5.725e9 to=5.85e9
 meas sp nf_sp_db find nf at=5.8e9
 meas sp nfmin_db find nfmin at=5.8e9
+write sparam.raw S_1_1 S_2_1 S_2_2 S_1_2
 .endc

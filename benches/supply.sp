@@ -1,0 +1,39 @@
+* supply: Q of the VCC bond wire against the core's decoupling
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 {vdd}
+REN ENSRC EN 1k
+VON ON 0 1
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* 50 ohm terminations through the pads
+RSRC IN 0 50
+RLOAD OUT 0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+* 1 A of AC current into the die's VCC reads the supply impedance in ohm
+IPROBE 0 VCC dc 0 ac 1
+
+.control
+op
+ac dec 400 0.2e9 10e9
+let zvcc = vm(vcc)
+meas ac zpeak max zvcc
+let zhalf = zpeak/sqrt(2)
+meas ac flow when zvcc=zhalf rise=1
+meas ac fhigh when zvcc=zhalf fall=1
+* the resonance sits at the geometric mean of the half-power points
+let supply_q = sqrt(flow*fhigh)/(fhigh - flow)
+let supply_peak_ohm = zpeak
+print supply_q supply_peak_ohm
+.endc

@@ -1,0 +1,57 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+OMEGA = 2 * math.pi * 5.8e9
+SCALE = {"n": 1e-9, "p": 1e-12}
+
+
+def coil_lines():
+    """The coil instances of ip/lna.spice with their parameters."""
+    found = {}
+    for name, nodes, cell, parameters in re.findall(r"(?m)^(XL\w+)\s+((?:\S+\s+)+?)(lna_coil\w*)\s+(.*)$",
+                                                    (ROOT / "ip" / "lna.spice").read_text()):
+        values = {key: float(number) * SCALE.get(unit, 1) for key, number, unit in
+                  re.findall(r"(\w+)=([\d.]+)([np]?)", parameters)}
+        found[name.upper()] = (cell, parameters, values)
+    assert set(found) == {"XLB", "XLE", "XLOUT"}, found
+    return found
+
+
+@pytest.fixture(scope="module")
+def impedances(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("coils")
+    shutil.copy(ROOT / "ip" / "coils.spice", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    coils = coil_lines()
+    deck = ["Coil impedances at 5.8 GHz", ".include coils.spice"]
+    for index, (name, (cell, parameters, _)) in enumerate(coils.items()):
+        # the tapped coil is driven end to end with its tap open
+        nodes = f"N{index} TAP{index} 0" if cell == "lna_coil_tap" else f"N{index} 0"
+        deck += [f"I{index} 0 N{index} dc 0 ac 1", f"X{name} {nodes} {cell} {parameters}"]
+    probes = " ".join(f"real(v(n{index})) imag(v(n{index}))" for index in range(len(coils)))
+    deck += [".control", "ac lin 1 5.8e9 5.8e9", f"print {probes} > coil.txt", ".endc", ".end"]
+    (folder / "coil.cir").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "coil.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(re.findall(r"^(\w+\(v\(n\d\)\))\s+=\s+(\S+)", (folder / "coil.txt").read_text(), re.M))
+    return {name: complex(float(values[f"real(v(n{index}))"]), float(values[f"imag(v(n{index}))"]))
+            for index, name in enumerate(coils)}
+
+
+@pytest.mark.parametrize("name, quality", [("XLB", 10), ("XLE", 7), ("XLOUT", 10)])
+def test_coil_inductance_and_q(impedances, name, quality):
+    cell, _, values = coil_lines()[name]
+    if cell == "lna_coil_tap":
+        inductance = values["l1"] + values["l2"] + 2 * values["k"] * math.sqrt(values["l1"] * values["l2"])
+    else:
+        inductance = values["l"]
+    assert values["q"] == quality
+    impedance = impedances[name]
+    assert impedance.imag / OMEGA == pytest.approx(inductance, rel=1e-3)
+    assert impedance.imag / impedance.real == pytest.approx(quality, rel=1e-3)

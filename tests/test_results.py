@@ -1,0 +1,37 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "results" / "values.csv"
+
+
+def table(path):
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "results.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_corners_land_in_their_columns():
+    done = table(CASE)
+    assert done.returncode == 0, done.stderr
+    assert "| s21 | dB | 14.34 |  | 12.25 |  |  |" in done.stdout
+
+
+def test_mismatch_extremes_in_both_orders(tmp_path):
+    forward = table(CASE).stdout
+    lines = CASE.read_text().splitlines()
+    reversed_case = tmp_path / "values.csv"
+    reversed_case.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    backward = table(reversed_case).stdout
+    for text in (forward, backward):
+        assert "| s21_mismatch | dB | 13.9 | 14.7 |" in text
+
+
+def test_garbled_and_missing_input_fail(tmp_path):
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\ns21,nowhere,1,dB,schematic\n")
+    assert table(garbled).returncode != 0
+    empty = tmp_path / "empty.csv"
+    empty.write_text("row,where,value,unit,netlist\n")
+    assert table(empty).returncode != 0
+    assert table(tmp_path / "absent.csv").returncode != 0
