@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan. Their findings (R1 to R21) were folded into the plan and then into the circuits, and no requirement was eased. The tables below give, for each finding, the fix as built and what covers it now. Every figure of the circuit quoted here comes from the schematic with estimated wire loads, simulated in ngspice by ``signoff run signoff/lna.toml`` at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot), and the bench and row that printed it are named beside it. The review also gave the sign-off rows of the project's own (ic1, vce1, vce2, s22, iref_wake, iref_pdown and supply_q), which sit beside the rows of the specification.
+The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan. Their findings (R1 to R21) were folded into the plan and then into the circuits, and no requirement was eased. The tables below give, for each finding, the fix as built and what covers it now. Every figure of the circuit quoted here comes from the schematic with estimated wire loads, simulated in ngspice by ``signoff run signoff/lna.toml`` at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot), and the bench and row that printed it are named beside it. The review also gave the sign-off rows of the project's own (ic1, vce1, vce2, s22, iref_wake, iref_pdown, supply_q, iip3_transistor and im3_slope), which sit beside the rows of the specification.
 
 Findings
 --------
@@ -29,7 +29,7 @@ Findings
      - An IIP3 of -6 dBm needs X_CT near 40 ohm, where NF reaches 3.5 dB at slow_hot.
      - serious
      - Q1 is 4 x npn13G2 Nx=9 at 3.4 mA. Cex is a 15.4 um square MIM (about 358 fF) against Cin near 190 fF, which puts X_CT near 50 ohm for the -9 dBm budget.
-     - pending: model and ``make iip3-transistor``
+     - twotone at every corner, rows iip3_transistor and im3_slope (also ``make iip3-transistor``). IIP3 on the transistors is +1.8 dBm at tt and -1.8 dBm at worst (slow_hot), with the third-order slope between 2.81 and 2.95. The iip3 row itself is pending with the model.
    * - R4
      - With a plain mirror, Ic1 moves from -21 % to +15 % of tt as beta changes over the corners.
      - serious
@@ -49,7 +49,7 @@ Findings
      - Cin named both Q1's input capacitance and the input DC block, which would have made Le 2.5 times too small.
      - minor
      - The DC blocks are Cbin and Cbout, and Cin means Q1's input capacitance only.
-     - sparam, row s11. The worst S11 is -18.0 dB at slow_hot.
+     - sparam, row s11. The worst S11 is -18.1 dB at slow_hot.
    * - R8
      - A resistance set per section for Q = 10 gives the coupled whole coil a Q near 14.
      - minor
@@ -59,7 +59,7 @@ Findings
      - A Vce1 floor of 0.35 V lies below the npn13G2 card's valid range, and in power-down Q2 holds the whole VCC.
      - minor
      - The divider sits near 0.81 of VCC (Rtop rppd 1u x 8.4u, Rbot 1u x 37.7u). Rbot holds Q2's base low when S3 is open.
-     - sparam, row vce1 (at least 0.45 V), with 0.467 V at slow_cold. The pdown bench covers power-down.
+     - sparam, row vce1 (at least 0.45 V), with 0.494 V at slow_cold. The pdown bench covers power-down.
    * - R10
      - The NF line items under-counted Lb and left out about 0.8 dB at slow_hot, though the total fit.
      - minor
@@ -103,8 +103,8 @@ Findings
    * - R18
      - Two-tone IIP3 fell from -1.2 to -11.7 dBm as the tones rose from -35 to -20 dBm, because the collector clips.
      - serious
-     - Not built yet. The two-tone run on the transistors and the model come with a later part.
-     - pending: model and ``make iip3-transistor``
+     - The twotone bench runs tones of -35 dBm, then 6 dB more, and the meas twotone command prints the third-order slope beside IIP3. The model's fit comes with the model.
+     - twotone at every corner (slope 2.81 to 2.95). pending: model, for the fit on the small-signal part of the compression curve.
    * - R19
      - Le's Q resistance carries Ic1 at DC, and a mirror that leaves its drop of about 6 mV out runs Ic1 low.
      - minor
@@ -118,7 +118,7 @@ Findings
    * - R21
      - A 4 um S3 dropped 0.24 V and left Vce1 at 0.28 V at tt.
      - minor
-     - S3 is sg13_hv_pmos w=20u l=0.45u ng=4, which drops a few tens of mV at about 0.15 mA.
+     - S3 is sg13_hv_pmos w=40u l=0.45u ng=8, which drops 34 mV at tt with 0.14 mA through the divider.
      - sparam, row vce1 at slow_cold.
 
 Cases from a second reading of the plan
@@ -139,7 +139,7 @@ A second reading of the plan found two more cases. Nothing was simulated to find
      - Second-order products fed back through Le, its resistance and the base feed make the third-order term complex, so a model fitted to gain compression alone reads IIP3 about 3 dB high at tt and can miss it entirely near slow_hot.
      - serious
      - Not built yet. The model must fit gain and phase of the fundamental from the same single-tone run, with a cubic conductance and a cubic charge, and be checked against transistor two-tone runs at all five corners.
-     - pending: model and model-iip3-quadrature
+     - pending: model and model-iip3-quadrature. The transistor two-tone runs it must be checked against already run at all five corners (twotone bench).
    * - S2
      - The plan let the collector load sit below the conjugate value, so an S22 near -4.3 dB could ship unnoticed.
      - serious
@@ -154,4 +154,4 @@ R16 mattered more than we expected. In the first cut of the schematic, the load 
 What is covered now
 -------------------
 
-The sign-off run and the pytest suite cover every finding above except R3, R18 and S1, which wait for the Verilog-A model and the two-tone transistor run. Every figure is from the schematic. The drawn core and its extracted capacitance come with the layout, and the rows will be judged again then.
+The sign-off run and the pytest suite cover every finding above, except the model's side of R3, R18 and S1, which waits for the Verilog-A model. Every figure is from the schematic. The drawn core and its extracted capacitance come with the layout, and the rows will be judged again then.

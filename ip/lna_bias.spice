@@ -16,6 +16,7 @@ XRFEED IREF LBIN VSS rppd w=1u l=7.4u
 * Cref keeps Qref's own noise off the feed
 XCREF IREF VSS cap_cmim w=36u l=36u
 
+* as and ad are left at zero, so the sg13_hv model computes the junction areas
 * S2 shorts the mirror node when EN is low. No switch is placed in series
 * with IREF because it would starve at slow_cold.
 XS2 IREF ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1

@@ -1,4 +1,4 @@
-"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,tone} RAW ..."""
+"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,twotone,tone} RAW ..."""
 
 import argparse
 import re
@@ -11,6 +11,7 @@ from .raw import find_plot, read_raw
 from .settle import crossing_time, final_value, relative_band, settle_time
 from .stability import stability
 from .tone import tone_amplitude, transducer_gain_db
+from .twotone import two_tone
 
 FREQ_TOLERANCE = 0.01
 NF_AGREEMENT_DB = 0.01
@@ -109,6 +110,26 @@ def run_tone(args):
     report("gain_db", transducer_gain_db(out, emf))
 
 
+def run_twotone(args):
+    if len(args.raw) > 2:
+        raise ValueError("give one raw file, or two at rising tone levels")
+    results = []
+    for raw in args.raw:
+        plot = find_plot(read_raw(raw), ["time", args.out, args.emf])
+        results.append(two_tone(plot["time"], plot[args.emf], plot[args.out], args.f1, args.f2,
+                                args.t_from, args.t_to))
+    low = results[0]
+    figures = {name: low[name] for name in ("pin_dbm", "gain_db", "pim3_dbm", "iip3_dbm")}
+    if len(results) == 2:
+        high = results[1]
+        step = high["pin_dbm"] - low["pin_dbm"]
+        if not step > 1:
+            raise ValueError(f"the second run's tones must be at least 1 dB above the first's, not {step:.3g} dB")
+        figures["im3_slope"] = (high["pim3_dbm"] - low["pim3_dbm"]) / step
+    for name, value in figures.items():
+        report(name, value)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m meas")
     commands = top.add_subparsers(dest="command", required=True)
@@ -144,6 +165,16 @@ def parser():
     wake.add_argument("--vcas", required=True, help="cascode base, within 10 mV of final")
     wake.add_argument("--final-window", type=float, default=0.5e-6)
     wake.set_defaults(run=run_wake)
+
+    twotone = commands.add_parser("twotone", help="IIP3 from two tones, and the third-order slope from a second level")
+    twotone.add_argument("raw", nargs="+", help="one run, or two with the second at a higher level")
+    twotone.add_argument("--out", required=True)
+    twotone.add_argument("--emf", required=True)
+    twotone.add_argument("--f1", type=float, required=True)
+    twotone.add_argument("--f2", type=float, required=True)
+    twotone.add_argument("--from", dest="t_from", type=float, required=True)
+    twotone.add_argument("--to", dest="t_to", type=float, required=True)
+    twotone.set_defaults(run=run_twotone)
 
     tone = commands.add_parser("tone", help="transducer gain of a tone")
     tone.add_argument("raw")

@@ -1,0 +1,38 @@
+* twotone: third-order intermodulation of the LNA on the transistors, tones at 5.80 and 5.81 GHz
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* supply, ground, enable and reference
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS rig_ground
+VEN ENSRC 0 PULSE(0 {vdd} 20n 2n 2n 10 20)
+REN ENSRC EN 1k
+VON ON 0 PULSE(0 1 20n 10n 10n 10 20)
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* Each tone is -35 dBm available from 50 ohm (11.25 mV of EMF), then 6 dB more for the
+* slope of the third-order product. The tones ramp on from 0.4 us, once Ic1 has settled.
+.param amp=11.247m
+BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, max(0, (time - 0.4u)/50n))
+RSRC EMF IN 50
+RLOAD OUT 0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS EN IREF lna
+
+.options method=gear reltol=1e-4
+.control
+* The products sit near -94 dBm. Without a 2 ps step limit the integration error
+* leaves a floor near -70 dBm, and the third-order slope reads under 1.
+save v(emf) v(out)
+tran 1n 0.6u 0 2p
+write twotone_low.raw v(emf) v(out)
+alterparam amp=22.494m
+reset
+tran 1n 0.6u 0 2p
+write twotone_high.raw v(emf) v(out)
+.endc

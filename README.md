@@ -25,25 +25,26 @@ Every figure below comes from the schematic (kit devices with junction areas and
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 dB | 14.34 dB | 12.25 dB | slow_hot |
+| S21 at 5.8 GHz | at least 11 dB | 14.35 dB | 12.26 dB | slow_hot |
 | Noise figure at 5.8 GHz | at most 3.8 dB | 1.61 dB | 2.33 dB | slow_hot |
-| S11, 5.725 to 5.850 GHz | at most -9 dB | -37.3 dB | -18.0 dB | slow_hot |
+| S11, 5.725 to 5.850 GHz | at most -9 dB | -37.2 dB | -18.1 dB | slow_hot |
 | S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -22.4 dB | -11.1 dB | fast_hot |
 | Ic1 within 2 % after EN rises | at most 1000 ns | 63 ns | 72 ns | slow_cold |
-| VCAS within 10 mV after EN rises | at most 1000 ns | 28 ns | 56 ns | slow_hot |
-| Powered-down supply current | at most 2 uA | | 0.33 nA | fast_hot |
-| Active power, reference included | at most 10 mW | 6.59 mW | | |
-| Transient gain after wake-up | at least 11 dB | 14.27 dB | 12.10 dB | slow_hot |
+| VCAS within 10 mV after EN rises | at most 1000 ns | 26 ns | 55 ns | slow_hot |
+| Powered-down supply current | at most 2 uA | | 0.54 nA | fast_hot |
+| Active power, reference included | at most 10 mW | 6.60 mW | | |
+| Transient gain after wake-up | at least 11 dB | 14.28 dB | 12.11 dB | slow_hot |
 | Rollett K, 0.5 to 20 GHz | above 1 | 1.72 | 1.26 | fast_cold |
 | abs(delta), 0.5 to 20 GHz | below 1 | 0.944 | 0.948 | fast_hot |
-| S21 over 10 mismatch seeds | at least 11 dB | | 14.00 dB | tt |
-| Active power over 10 mismatch seeds | at most 10 mW | | 7.26 mW | tt |
+| S21 over 10 mismatch seeds | at least 11 dB | | 14.01 dB | tt |
+| Active power over 10 mismatch seeds | at most 10 mW | | 7.28 mW | tt |
+| IIP3 on the transistors (own row) | at least -12 dBm | +1.8 dBm | -1.8 dBm | slow_hot |
 | IIP3 (model) | at least -12 dBm | not built | | |
 | Model S21 against transistors | within 0.5 dB | not built | | |
 | Noise figure, stretch | at most 2.8 dB | 1.61 dB | | |
 | Wake-up, stretch | at most 300 ns | 63 ns | | |
 
-Ic1 is 3.42 mA at tt and stays between 3.22 and 3.49 mA over the corners. What is not built or not met yet is listed in signoff/pending, which CI prints.
+Ic1 is 3.42 mA at tt and stays between 3.22 and 3.49 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.81 to 2.95 measured). What is not built or not met yet is listed in signoff/pending, which CI prints.
 
 ## Set-up
 

@@ -12,7 +12,7 @@ The load current returns to the board through the 50 pH ground bonds, and the in
 
 A wide rppd of about 5 ohm in series with Cm damps that series resonance. It costs about 1.7 dB of S21 before re-matching, so Q1 went from 4 x Nx=8 at 3.05 mA to 4 x Nx=9 at 3.4 mA (N from 32 to 36) and the match was set again. A parallel resistor across the tank was tried first; 600 ohm gave K of only 1.27 for 2.4 dB of gain.
 
-Now, from `signoff run signoff/lna.toml` on the schematic, the least K is 1.26 at fast_cold and 1.72 at tt, and S21 is at least 12.2 dB (slow_hot).
+Now, from `signoff run signoff/lna.toml` on the schematic, the least K is 1.26 at fast_cold and 1.72 at tt, and S21 is at least 12.3 dB (slow_hot).
 
 ## Ground return of 100 pH
 
@@ -20,10 +20,10 @@ The stability margin rests on the package. `make ground` runs the sparam and sta
 
 | Corner | S21 (dB) | S11 (dB) | S22 (dB) | least K |
 |---|---|---|---|---|
-| tt | 13.70 | -21.6 | -20.4 | 0.74 |
-| slow_cold | 13.49 | -20.9 | -11.2 | 0.81 |
-| slow_hot | 11.78 | -21.0 | -11.4 | 1.08 |
-| fast_cold | 14.82 | -16.2 | -13.1 | 0.43 |
-| fast_hot | 13.46 | -26.9 | -12.7 | 0.66 |
+| tt | 13.71 | -21.5 | -20.4 | 0.74 |
+| slow_cold | 13.50 | -20.8 | -11.2 | 0.81 |
+| slow_hot | 11.80 | -21.2 | -11.4 | 1.08 |
+| fast_cold | 14.83 | -16.1 | -13.1 | 0.43 |
+| fast_hot | 13.47 | -26.8 | -12.7 | 0.66 |
 
 S11 stays inside its limit, but the amplifier is only conditionally stable there, so the ground return must be 50 pH or less, and the datasheet has to say so.
