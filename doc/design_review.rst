@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan. Their findings (R1 to R21) were folded into the plan and then into the circuits, and no requirement was eased. The tables below give, for each finding, the fix as built and what covers it now. Every figure of the circuit quoted here comes from the schematic with estimated wire loads, simulated in ngspice by ``signoff run signoff/lna.toml`` at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot), and the bench and row that printed it are named beside it. The review also gave the sign-off rows of the project's own (ic1, vce1, vce2, s22, iref_wake, iref_pdown, supply_q, iip3_transistor and im3_slope), which sit beside the rows of the specification.
+The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan. Their findings (R1 to R21) were folded into the plan and then into the circuits, and no requirement was eased. The tables below give, for each finding, the fix as built and what covers it now. Every figure of the circuit quoted here comes from the schematic with estimated wire loads, simulated in ngspice by ``signoff run signoff/lna.toml`` at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot), and the bench and row that printed it are named beside it. The findings also led to sign-off rows of the project's own (ic1, vce1, vce2, s22, iref_wake, iref_pdown, supply_q, iip3_transistor and im3_slope), which sit beside the rows of the specification.
 
 Findings
 --------
