@@ -24,7 +24,7 @@ def delta_mag(s11, s12, s21, s22):
 def rollett_k(s11, s12, s21, s22):
     """K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|), infinite where S12 S21 = 0."""
     s11, s12, s21, s22 = _as_complex(s11, s12, s21, s22)
-    delta = np.abs(s11 * s22 - s12 * s21)
+    delta = delta_mag(s11, s12, s21, s22)
     numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2
     with np.errstate(divide="ignore"):
         return numerator / (2 * np.abs(s12 * s21))
