@@ -7,10 +7,15 @@ RBOND 1 2 0.2
 VAMMETER 2 VCC 0
 .ends rig_supply
 
-* Ground return: an exposed paddle with several down-bonds, 50 pH in all
-.param lground=50p
-.subckt rig_ground VSS
-LDOWN VSS 0 {lground}
+* Ground returns: VSS and VSSO each on their own down-bonds to the paddle,
+* coupled by kground (parallel bonds about 150 um apart), then the paddle's
+* vias to the board, shared by both
+.param lground=50p kground=0.3 lshared=10p
+.subckt rig_ground VSS VSSO
+LVSS VSS PADDLE {lground}
+LVSSO VSSO PADDLE {lground}
+KBONDS LVSS LVSSO {kground}
+LSHARED PADDLE 0 {lshared}
 .ends rig_ground
 
 * Bond pad, 80 fF to the die's ground (the kit's bondpad model has none)

@@ -6,7 +6,7 @@
 * supply, ground, enable and reference
 VBOARD BOARD 0 {vdd}
 XSUP BOARD VCC rig_supply
-XGND VSS rig_ground
+XGND VSS VSSO rig_ground
 VEN ENSRC 0 {vdd}
 REN ENSRC EN 1k
 VON ON 0 1
@@ -19,7 +19,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN IREF lna
 
 * 1 A of AC current into the die's VCC reads the supply impedance in ohm
 IPROBE 0 VCC dc 0 ac 1

@@ -1,22 +1,38 @@
 * Lumped coil models, the only ideal elements of the IP
 
-* Series R sets the coil's Q at 5.8 GHz and is kept at DC too, so Le's drop
-* enters the mirror's accounting.
-.subckt lna_coil A B l=1n q=10
+* A drawn coil's DC resistance is well below its 5.8 GHz loss, because skin,
+* proximity and substrate losses only set in at RF. rdc carries the DC current
+* and the R-L section (corner at 5.8 GHz) adds the rest of the loss in band, so
+* Q at 5.8 GHz is exactly q. L1 is cut by the section's inductance at 5.8 GHz.
+.subckt lna_coil A B l=1n q=10 rdc=0.1
 .param omega = 3.6442474e10
-L1 A 1 {l}
-R1 1 B {omega*l/q}
+.param rskin = {omega*l/q - rdc}
+L1 A 1 {l - rskin/omega}
+RDC 1 2 {rdc}
+RSKIN 2 B {2*rskin}
+LSKIN 2 B {2*rskin/omega}
 .ends lna_coil
 
 * Tapped coil, A (collector end) to T (tap) to B (supply end), sections coupled by k.
-* The series R is set on the whole coil, L1 + L2 + 2M, for Q = q, and shared by length.
-.subckt lna_coil_tap A T B l1=0.6n l2=0.4n k=0.5 q=10
-.param mutual = {k*sqrt(l1*l2)}
+* The loss is set on the whole coil, L1 + L2 + 2M, for Q = q, and shared by length,
+* as is rdc. Each section's self inductance is cut by its R-L section's share, and
+* the coupling raised to keep the mutual inductance, so both sections and M are
+* exact at 5.8 GHz.
+.subckt lna_coil_tap A T B l1=0.6n l2=0.4n k=0.5 q=10 rdc=0.1
 .param omega = 3.6442474e10
-.param rtotal = {omega*(l1 + l2 + 2*mutual)/q}
-L1 A 1 {l1}
-R1 1 T {rtotal*l1/(l1 + l2)}
-L2 T 2 {l2}
-R2 2 B {rtotal*l2/(l1 + l2)}
-K12 L1 L2 {k}
+.param mutual = {k*sqrt(l1*l2)}
+.param rskin = {omega*(l1 + l2 + 2*mutual)/q - rdc}
+.param rskin1 = {rskin*l1/(l1 + l2)}
+.param rskin2 = {rskin*l2/(l1 + l2)}
+.param l1core = {l1 - rskin1/omega}
+.param l2core = {l2 - rskin2/omega}
+L1 A 1 {l1core}
+RDC1 1 2 {rdc*l1/(l1 + l2)}
+RSKIN1 2 T {2*rskin1}
+LSKIN1 2 T {2*rskin1/omega}
+L2 T 3 {l2core}
+RDC2 3 4 {rdc*l2/(l1 + l2)}
+RSKIN2 4 B {2*rskin2}
+LSKIN2 4 B {2*rskin2/omega}
+K12 L1 L2 {mutual/sqrt(l1core*l2core)}
 .ends lna_coil_tap

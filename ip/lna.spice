@@ -1,8 +1,12 @@
 * LNA macro: the drawn core with its lumped coils
 
-.subckt lna RFIN RFOUT VCC VSS EN IREF
-XCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS EN IREF lna_core
-XLB LBIN BASE lna_coil l=1.732n q=10
-XLE EMIT VSS lna_coil l=0.225n q=7
-XLOUT COLL TAP VCC lna_coil_tap l1=0.591n l2=0.382n k=0.5 q=10
+* DC resistances are those of top-metal coils of about 10 mohm per square
+* (3 um of aluminium): Lb about three turns, 8 um wide and 2 mm long; Le one
+* turn, 12 um wide and 0.4 mm long; the output coil two and a half turns,
+* 10 um wide and 1.5 mm long.
+.subckt lna RFIN RFOUT VCC VSS VSSO EN IREF
+XCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF lna_core
+XLB LBIN BASE lna_coil l=1.732n q=10 rdc=2.5
+XLE EMIT VSS lna_coil l=0.225n q=7 rdc=0.35
+XLOUT COLL TAP VCC lna_coil_tap l1=0.591n l2=0.382n k=0.5 q=10 rdc=1.5
 .ends lna

@@ -15,11 +15,4 @@ XCEX BASE EMIT cap_cmim w=15.4u l=15.4u
 * Q2, 2 x Nx=10
 XQ2A COLL VCAS MID VSS npn13G2 Nx=10
 XQ2B COLL VCAS MID VSS npn13G2 Nx=10
-
-* wire loads
-XWB BASE VSS cparasitic c=15f
-XWE EMIT VSS cparasitic c=15f
-XWM MID VSS cparasitic c=10f
-XWC COLL VSS cparasitic c=15f
-XWV VCAS VSS cparasitic c=5f
 .ends lna_amp

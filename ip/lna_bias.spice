@@ -5,10 +5,11 @@
 * Qref, one unit emitter against Q1's 36 (N = 36)
 XQREF IREF QB QE VSS npn13G2 Nx=1
 
-* Base through N Rfeed and emitter through N times Le's DC resistance, so
-* that Qref's drops equal Q1's and Ic1 stays put as beta moves over corners.
+* Base through N Rfeed and emitter through N times Le's DC resistance
+* (36 x 0.35 ohm, about 12.6 ohm), so that Qref's drops equal Q1's and Ic1
+* stays put as beta moves over corners.
 XRB IREF QB VSS rppd w=0.5u l=139.5u
-XRE QE VSS VSS rppd w=10u l=1.35u
+XRE QE VSS VSS rppd w=20u l=0.7u
 
 * Rfeed lands at LBIN, where its noise current sees the source through Cbin
 XRFEED IREF LBIN VSS rppd w=1u l=7.4u
@@ -20,8 +21,4 @@ XCREF IREF VSS cap_cmim w=36u l=36u
 * S2 shorts the mirror node when EN is low. No switch is placed in series
 * with IREF because it would starve at slow_cold.
 XS2 IREF ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-
-* wire loads
-XWN IREF VSS cparasitic c=20f
-XWL LBIN VSS cparasitic c=10f
 .ends lna_bias

@@ -13,8 +13,4 @@ XRBOT VCAS VSS VSS rppd w=1u l=37.7u
 
 * Ccas is the RF ground of Q2's base, 2.9 pF against 1.8 kohm for a 5 ns wake
 XCCAS VCAS VSS cap_cmim w=44u l=44u
-
-* wire loads
-XWT NTOP VSS cparasitic c=5f
-XWV VCAS VSS cparasitic c=10f
 .ends lna_cbias

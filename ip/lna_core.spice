@@ -1,6 +1,6 @@
 * Drawn core of the LNA: every kit device, no coils
 
-.subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS EN IREF
+.subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF
 XAMP BASE EMIT COLL VCAS VSS lna_amp
 XBIAS IREF LBIN ENB VSS lna_bias
 XCBIAS VCC VCAS ENB VSS lna_cbias
@@ -11,19 +11,20 @@ XCBIN RFIN LBIN cap_cmim w=36u l=36u
 XCBOUT TAP RFOUT cap_cmim w=36u l=36u
 
 * Cm tunes the whole output coil to 5.8 GHz. Its series resistor damps the
-* L1-Cm series resonance near 8 GHz, where the load current returning through
-* the ground bonds would otherwise take Rollett K below 1.
+* L1-Cm series resonance near 8 GHz. Both return to VSSO, so the tank's
+* current stays off the bonds that close Q1's input loop.
 XCM COLL CMB cap_cmim w=16.87u l=16.87u
-XRCM CMB VSS VSS rppd w=40u l=0.5u
+XRCM CMB VSSO VSS rppd w=40u l=0.5u
 
-* Cdd with a damping branch, so the 1 nH bond wire against Cdd has a Q under 5
-XCDD VCC VSS cap_cmim w=80u l=80u
-XCDAMP VCC DAMP cap_cmim w=120u l=120u
-XRDAMP DAMP VSS VSS rppd w=20u l=0.6u
-
-* wire loads
-XWRI RFIN VSS cparasitic c=10f
-XWRO RFOUT VSS cparasitic c=10f
-XWT TAP VSS cparasitic c=10f
-XWV VCC VSS cparasitic c=30f
+* Cdd with a damping branch, so the 1 nH bond wire against Cdd has a Q under 5.
+* MIM.g allows 5625 um2 in one device, so both are repeated instances.
+XCDD1 VCC VSSO cap_cmim w=40u l=40u
+XCDD2 VCC VSSO cap_cmim w=40u l=40u
+XCDD3 VCC VSSO cap_cmim w=40u l=40u
+XCDD4 VCC VSSO cap_cmim w=40u l=40u
+XCDAMP1 VCC DAMP cap_cmim w=60u l=60u
+XCDAMP2 VCC DAMP cap_cmim w=60u l=60u
+XCDAMP3 VCC DAMP cap_cmim w=60u l=60u
+XCDAMP4 VCC DAMP cap_cmim w=60u l=60u
+XRDAMP DAMP VSSO VSS rppd w=20u l=0.6u
 .ends lna_core
