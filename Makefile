@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam stab noise wake pdown func supply twotone
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff results plots ground iip3-transistor clean
+.PHONY: sim test pytest signoff results plots ground iip3-transistor layout layout-png kit-rules crossings clean
 
 # benches at the typical corner, then the results table
 sim:
@@ -45,6 +45,25 @@ ground:
 
 iip3-transistor:
 	$(call record,iip3_transistor.txt,two tones of -35 and -29 dBm at 5.80 and 5.81 GHz,twotone)
+
+# the drawn core, written to build/layout (never committed)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	mkdir -p build/layout
+	klayout -zz -r layout/lna_core.py
+
+layout-png: layout
+	$(PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# two kit rules measured by our own script as well as by the kit's deck
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds
+
+# each block's shortest bench once at the crossings of the specification's ranges
+crossings:
+	@echo "crossings: not built yet" >&2; exit 1
 
 clean:
 	rm -rf build

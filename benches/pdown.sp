@@ -1,4 +1,4 @@
-* pdown: the LNA put to sleep by EN at 1 us, 5 us long
+* pdown: the LNA put to sleep by EN at 1 us, 10 us long
 .include ip/lna_core.spice
 .include ip/lna.spice
 .include benches/rig.spice
@@ -23,10 +23,21 @@ XDUT IN OUT VCC VSS VSSO EN IREF lna
 
 .options method=gear reltol=1e-4
 .control
-tran 2n 5u
+tran 2n 10u
+
+* The bench reference's 10 Mohm pull-up leaves a tail near 0.8 us, so the
+* sleep current is averaged over the last microsecond, 8 us after EN falls.
 let isupply = i(v.xsup.vammeter) + i(viref)
-meas tran iavg avg isupply from=4u to=5u
+meas tran iavg avg isupply from=9u to=10u
 let idd_ua = 1e6*iavg
 meas tran v_iref_max_v max v(iref)
+
+* Vce2 while Q2 carries more than 1 % of its active current
+let ic2 = -i(l.xdut.xlout.l1)
+meas tran ic2_active avg ic2 from=0.5u to=1u
+let vce2 = v(xdut.coll) - v(xdut.xcore.xamp.mid)
+let conducting = ic2 gt 0.01*ic2_active
+let vce2_conducting = vce2*conducting
+meas tran vce2_pdown_max_v max vce2_conducting
 print idd_ua
 .endc

@@ -21,9 +21,10 @@ XPADO OUT VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN IREF lna
 
-* 625 points a decade gives 1000 log points over the range
+* 625 points a decade gives 1003 log points, the last at 20.05 GHz, so the
+* grid covers 20 GHz
 .control
 op
-sp dec 625 0.5e9 20e9
+sp dec 625 0.5e9 20.06e9
 write stab.raw S_1_1 S_1_2 S_2_1 S_2_2
 .endc

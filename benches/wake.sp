@@ -31,6 +31,15 @@ let psupply = v(board)*(i(v.xsup.vammeter) + i(viref))
 meas tran pavg avg psupply from=3.5u to=4u
 let pdc_mw = 1e3*pavg
 meas tran v_iref_max_v max v(iref)
+
+* Vce2 while Q2 carries more than 1 % of its active current. The output coil's
+* current is Q2's collector current here, since COLL barely moves at these rates.
+let ic2 = -i(l.xdut.xlout.l1)
+meas tran ic2_active avg ic2 from=3.5u to=4u
+let vce2 = v(xdut.coll) - v(xdut.xcore.xamp.mid)
+let conducting = ic2 gt 0.01*ic2_active
+let vce2_conducting = vce2*conducting
+meas tran vce2_wake_max_v max vce2_conducting
 print pdc_mw
 write wake.raw en ile vcas
 .endc

@@ -33,14 +33,19 @@ def impedances(tmp_path_factory):
     for index, (name, (cell, parameters, _)) in enumerate(coils.items()):
         # the tapped coil is driven end to end with its tap open
         nodes = f"N{index} TAP{index} 0" if cell == "lna_coil_tap" else f"N{index} 0"
-        deck += [f"I{index} 0 N{index} dc 0 ac 1", f"X{name} {nodes} {cell} {parameters}"]
+        deck += [f"I{index} 0 N{index} dc 1 ac 1", f"X{name} {nodes} {cell} {parameters}"]
     probes = " ".join(f"real(v(n{index})) imag(v(n{index}))" for index in range(len(coils)))
-    deck += [".control", "ac lin 1 5.8e9 5.8e9", f"print {probes} > coil.txt", ".endc", ".end"]
+    direct = " ".join(f"v(n{index})" for index in range(len(coils)))
+    deck += [".control", "op", f"print {direct} > dc.txt", "ac lin 1 5.8e9 5.8e9", f"print {probes} > coil.txt",
+             ".endc", ".end"]
     (folder / "coil.cir").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "coil.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     values = dict(re.findall(r"^(\w+\(v\(n\d\)\))\s+=\s+(\S+)", (folder / "coil.txt").read_text(), re.M))
-    return {name: complex(float(values[f"real(v(n{index}))"]), float(values[f"imag(v(n{index}))"]))
+    direct = dict(re.findall(r"^(v\(n\d\))\s+=\s+(\S+)", (folder / "dc.txt").read_text(), re.M))
+    # 1 A of DC reads the resistance in ohm
+    return {name: (complex(float(values[f"real(v(n{index}))"]), float(values[f"imag(v(n{index}))"])),
+                   float(direct[f"v(n{index})"]))
             for index, name in enumerate(coils)}
 
 
@@ -52,6 +57,10 @@ def test_coil_inductance_and_q(impedances, name, quality):
     else:
         inductance = values["l"]
     assert values["q"] == quality
-    impedance = impedances[name]
+    impedance, resistance = impedances[name]
     assert impedance.imag / OMEGA == pytest.approx(inductance, rel=1e-3)
     assert impedance.imag / impedance.real == pytest.approx(quality, rel=1e-3)
+
+    # a drawn coil's DC resistance is its own, well below the loss at 5.8 GHz
+    assert resistance == pytest.approx(values["rdc"], rel=1e-3)
+    assert resistance < 0.5 * impedance.real
