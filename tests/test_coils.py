@@ -11,11 +11,11 @@ OMEGA = 2 * math.pi * 5.8e9
 SCALE = {"n": 1e-9, "p": 1e-12}
 
 
-def coil_lines():
-    """The coil instances of ip/lna.spice with their parameters."""
+def coil_lines(path=ROOT / "ip" / "lna.spice"):
+    """The coil instances of a netlist with their parameters."""
     found = {}
     for name, nodes, cell, parameters in re.findall(r"(?m)^(XL\w+)\s+((?:\S+\s+)+?)(lna_coil\w*)\s+(.*)$",
-                                                    (ROOT / "ip" / "lna.spice").read_text()):
+                                                    path.read_text()):
         values = {key: float(number) * SCALE.get(unit, 1) for key, number, unit in
                   re.findall(r"(\w+)=([\d.]+)([np]?)", parameters)}
         found[name.upper()] = (cell, parameters, values)
@@ -64,3 +64,7 @@ def test_coil_inductance_and_q(impedances, name, quality):
     # a drawn coil's DC resistance is its own, well below the loss at 5.8 GHz
     assert resistance == pytest.approx(values["rdc"], rel=1e-3)
     assert resistance < 0.5 * impedance.real
+
+
+def test_tank_bench_has_the_coils_of_lna():
+    assert coil_lines(ROOT / "benches" / "tank.sp") == coil_lines()
