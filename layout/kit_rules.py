@@ -23,7 +23,7 @@ LAYERS = {
 }
 
 LU_B_UM = 20.0
-CIRCLE_POINTS = 256
+CIRCLE_POINTS = 128
 BISECTION_STEPS = 60
 
 # wide-metal rules: short name, layer, rule, wider than, run above, least space (um)
@@ -73,7 +73,7 @@ def load(path, cell_name=None):
 
 
 def region(layout, cell, name):
-    """The merged, flattened shapes of one layer (empty when the layer is absent)."""
+    """The merged shapes of one layer with the hierarchy flattened."""
     index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
@@ -82,12 +82,8 @@ def region(layout, cell, name):
     return shapes
 
 
-def um(value, dbu):
-    return value * dbu
-
-
 def circle(radius):
-    """A polygon inscribed in a circle, so that grown shapes never reach beyond the true distance."""
+    """A polygon inscribed in the circle, so that a tie grown by it never reaches beyond the true distance."""
     points = [db.Point(int(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
                        int(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS))) for k in range(CIRCLE_POINTS)]
     return db.Polygon(points)
@@ -97,11 +93,16 @@ def uncovered(nplus, ties, radius):
     """The parts of nplus farther than radius (dbu) from every tie."""
     if radius <= 0:
         return nplus.not_(ties)
-    return nplus.not_(ties.minkowski_sum(circle(radius)))
+
+    # Tie rings are split into convex pieces first, because a Minkowski sum of a ring with its hole
+    # took about five times longer.
+    disk = circle(radius)
+    grown = db.Region([piece.minkowski_sum(disk, False) for piece in ties.decompose_convex_to_region().each()])
+    return nplus.not_(grown)
 
 
 def farthest(nplus, ties, low, high):
-    """The largest distance (dbu) from any part of nplus to its nearest tie, by bisection between low and high."""
+    """The largest distance (dbu) from a point of nplus to its nearest tie, bisected between low and high."""
     if uncovered(nplus, ties, low).is_empty():
         return low
     for _ in range(BISECTION_STEPS):
@@ -115,13 +116,24 @@ def farthest(nplus, ties, low, high):
     return high
 
 
+def reach(box, ties):
+    """An upper bound (dbu) on the distance from any point of box to a tie, taken from tie vertices."""
+    corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
+    vertices = [next(tie.each_point_hull()) for tie in ties.each()]
+    return math.ceil(min(max(corner.distance(vertex) for corner in corners) for vertex in vertices)) + 1
+
+
+def nearby(ties, box, distance):
+    """The ties within distance (dbu) of box."""
+    return ties.interacting(db.Region(box.enlarged(distance, distance)))
+
+
 def lu_b(layout, cell):
     """LU.b figures: (violations, worst distance um, messages, notes)."""
     dbu = layout.dbu
     activ = region(layout, cell, "Activ")
     nwell = region(layout, cell, "NWell")
 
-    # N+ and the substrate tie
     # We take PWell as everything outside NWell, so N+ under PWell:block is checked too. The kit's deck
     # leaves PWell:block (and a DigiSub edge) out of PWell for both. A pSD Activ under PWell:block is
     # still no tie here, because it does not reach the PWell.
@@ -148,22 +160,21 @@ def lu_b(layout, cell):
     # Every part of every N+ area is checked, where the kit's deck passes a whole N+ polygon as soon
     # as any part of it comes within 20 um of a tie (not_interacting), with octagon growth.
     limit = round(LU_B_UM / dbu)
-    span = nplus.bbox() + ties.bbox()
-    high = math.ceil(math.hypot(span.width(), span.height())) + 1
     far = uncovered(nplus, ties, limit)
     messages = []
     worst = 0
     for piece in nplus.each():
         area = db.Region(piece)
         if not far.interacting(area).is_empty():
-            distance = farthest(area, ties, limit, high)
+            high = reach(piece.bbox(), ties)
+            distance = farthest(area, nearby(ties, piece.bbox(), high), limit, high)
             worst = max(worst, distance)
             part = far.and_(area).bbox()
-            messages.append(f"LU.b on N+ Activ: area at {box_text(piece.bbox(), dbu)} um is {um(distance, dbu):.3f} um "
+            messages.append(f"LU.b on N+ Activ: area at {box_text(piece.bbox(), dbu)} um is {distance * dbu:.3f} um "
                             f"from the nearest tie (limit {LU_B_UM:g} um), beyond the limit at {box_text(part, dbu)} um")
     if not messages:
-        worst = farthest(nplus, ties, 0, limit)
-    return len(messages), um(worst, dbu), messages, notes
+        worst = farthest(nplus, nearby(ties, nplus.bbox(), limit), 0, limit)
+    return len(messages), worst * dbu, messages, notes
 
 
 def wide_space(layout, cell):
@@ -188,19 +199,28 @@ def wide_space(layout, cell):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        pairs = metal.separation_check(wide, round(space / dbu), min_projection=round(run / dbu) + 1)
+
+        # Shielding is off, because the edges of a wide line coincide with those of its own metal and
+        # then hide the gap between two wide lines. KLayout 0.30.12 misses such a gap in the kit's deck
+        # too, whose sep is shielded. The basic width and space rules keep a third line out of an .e or
+        # TM2.bR gap, so measuring through one can only happen in an .f gap.
+        pairs = metal.separation_check(wide, round(space / dbu), min_projection=round(run / dbu) + 1,
+                                       shielded=False)
 
         # one marker for each merged gap, since a gap between two wide lines yields two edge pairs
         markers = list(pairs.polygons().merged().each())
-        gaps = [None] * len(markers)
+        gaps = {}
         for pair in pairs.each():
-            center = pair.bbox().center()
-            index = next(k for k, marker in enumerate(markers) if marker.inside(center) or marker.bbox().contains(center))
-            gaps[index] = pair.distance() if gaps[index] is None else min(gaps[index], pair.distance())
-        for marker, gap in zip(markers, gaps):
+            corner = next(pair.polygon(0).each_point_hull())
+            for index, marker in enumerate(markers):
+                if marker.inside(corner):
+                    gaps[index] = min(gaps.get(index, pair.distance()), pair.distance())
+                    break
+        for index, marker in enumerate(markers):
             counts[short] += 1
-            messages.append(f"{rule} on {layer}: space {um(gap, dbu):.3f} um under {space:g} um beside a line wider than "
-                            f"{width:g} um over a run above {run:g} um, at {box_text(marker.bbox(), dbu)} um")
+            gap = f"space {gaps[index] * dbu:.3f} um" if index in gaps else "a space"
+            messages.append(f"{rule} on {layer}: {gap} under {space:g} um beside a line wider than {width:g} um "
+                            f"over a run above {run:g} um, at {box_text(marker.bbox(), dbu)} um")
 
     absent = [layer for layer, metal in metals.items() if metal.is_empty()]
     notes = []
@@ -212,8 +232,7 @@ def wide_space(layout, cell):
 
 
 def box_text(box, dbu):
-    return (f"({um(box.left, dbu):.3f}, {um(box.bottom, dbu):.3f})"
-            f"-({um(box.right, dbu):.3f}, {um(box.top, dbu):.3f})")
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f})"
 
 
 def main(argv=None):
