@@ -63,7 +63,8 @@ export KLAYOUT_PATH
 
 layout:
 	mkdir -p build/layout
-	klayout -zz -r layout/lna_core.py
+	klayout -zz -r layout/lna_core.py > build/layout/layout.log 2>&1 || { cat build/layout/layout.log; exit 1; }
+	@cat build/layout/layout.log
 
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png

@@ -25,9 +25,9 @@ XDUT IN OUT VCC VSS VSSO EN IREF lna
 
 .options method=gear reltol=1e-4 trtol=1
 .control
-save v(emf) v(out) v(xdut.coll) v(xdut.xcore.xamp.mid)
+save v(emf) v(out) v(xdut.coll) v(xdut.xcore.mid)
 tran 1n 1.05u
-let vce2 = v(xdut.coll) - v(xdut.xcore.xamp.mid)
+let vce2 = v(xdut.coll) - v(xdut.xcore.mid)
 meas tran vce2_max_v max vce2 from=1.0u to=1.05u
 write func.raw v(emf) v(out)
 .endc

@@ -35,7 +35,7 @@ meas tran v_iref_max_v max v(iref)
 * Vce2 while Q2 carries more than 1 % of its active current
 let ic2 = -i(l.xdut.xlout.l1)
 meas tran ic2_active avg ic2 from=0.5u to=1u
-let vce2 = v(xdut.coll) - v(xdut.xcore.xamp.mid)
+let vce2 = v(xdut.coll) - v(xdut.xcore.mid)
 let conducting = ic2 gt 0.01*ic2_active
 let vce2_conducting = vce2*conducting
 meas tran vce2_pdown_max_v max vce2_conducting

@@ -23,8 +23,9 @@ XDUT IN OUT VCC VSS VSSO EN IREF lna
 
 .control
 op
-let ic1_ma = 1e3*(@q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic])
-let vce1_v = v(xdut.xcore.xamp.mid) - v(xdut.emit)
+* Cex blocks DC, so Le carries Q1's emitter current and Lb its base current
+let ic1_ma = 1e3*(i(l.xdut.xle.l1) - i(l.xdut.xlb.l1))
+let vce1_v = v(xdut.xcore.mid) - v(xdut.emit)
 let vcas_v = v(xdut.xcore.vcas)
 print ic1_ma vce1_v vcas_v
 sp lin 61 5.0e9 6.5e9 1

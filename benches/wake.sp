@@ -36,7 +36,7 @@ meas tran v_iref_max_v max v(iref)
 * current is Q2's collector current here, since COLL barely moves at these rates.
 let ic2 = -i(l.xdut.xlout.l1)
 meas tran ic2_active avg ic2 from=3.5u to=4u
-let vce2 = v(xdut.coll) - v(xdut.xcore.xamp.mid)
+let vce2 = v(xdut.coll) - v(xdut.xcore.mid)
 let conducting = ic2 gt 0.01*ic2_active
 let vce2_conducting = vce2*conducting
 meas tran vce2_wake_max_v max vce2_conducting

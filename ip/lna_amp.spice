@@ -1,6 +1,6 @@
 * Q1 with its base-emitter capacitor Cex, and the cascode Q2
 
-.subckt lna_amp BASE EMIT COLL VCAS VSS
+.subckt lna_amp BASE EMIT COLL VCAS MID VSS
 
 * Q1, 4 x Nx=9: 36 unit emitters against Qref's one, so 3.4 mA from 100 uA
 XQ1A MID BASE EMIT VSS npn13G2 Nx=9

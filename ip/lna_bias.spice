@@ -8,7 +8,8 @@ XQREF IREF QB QE VSS npn13G2 Nx=1
 * Base through N Rfeed and emitter through N times Le's DC resistance
 * (36 x 0.35 ohm, about 12.6 ohm), so that Qref's drops equal Q1's and Ic1
 * stays put as beta moves over corners.
-XRB IREF QB VSS rppd w=0.5u l=139.5u
+* XRB is drawn in five segments: leff = 5 l + 4 (2 w/1.85 + ps) = 139.5 um
+XRB IREF QB VSS rppd w=0.5u l=27.32u b=4
 XRE QE VSS VSS rppd w=20u l=0.7u
 
 * Rfeed lands at LBIN, where its noise current sees the source through Cbin

@@ -1,7 +1,7 @@
 * Drawn core of the LNA: every kit device, no coils
 
 .subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF
-XAMP BASE EMIT COLL VCAS VSS lna_amp
+XAMP BASE EMIT COLL VCAS MID VSS lna_amp
 XBIAS IREF LBIN ENB VSS lna_bias
 XCBIAS VCC VCAS ENB VSS lna_cbias
 XEN EN ENB VCC VSS lna_enable
@@ -13,7 +13,7 @@ XCBOUT TAP RFOUT cap_cmim w=36u l=36u
 * Cm tunes the whole output coil to 5.8 GHz. Its series resistor damps the
 * L1-Cm series resonance near 8 GHz. Both return to VSSO, so the tank's
 * current stays off the bonds that close Q1's input loop.
-XCM COLL CMB cap_cmim w=17.6u l=17.6u
+XCM COLL CMB cap_cmim w=17.05u l=17.05u
 XRCM CMB VSSO VSS rppd w=40u l=0.5u
 
 * Cdd with a damping branch, so the 1 nH bond wire against Cdd has a Q under 5.
@@ -27,4 +27,10 @@ XCDAMP2 VCC DAMP cap_cmim w=60u l=60u
 XCDAMP3 VCC DAMP cap_cmim w=60u l=60u
 XCDAMP4 VCC DAMP cap_cmim w=60u l=60u
 XRDAMP DAMP VSSO VSS rppd w=20u l=0.6u
+
+* The decoupling's bottom plates couple VSSO to VSS through the substrate by
+* about 230 fF, which resonates with the two ground bonds near 20 GHz. Rgnd
+* (about 25 ohm) with Cgnd damps that resonance and keeps the grounds apart at DC.
+XCGND VSSO GSN cap_cmim w=25u l=25u
+XRGND GSN VSS VSS rppd w=10u l=0.7u
 .ends lna_core
