@@ -25,7 +25,7 @@ signoff: layout
 
 # every row at every corner, from the last whole signoff run
 results:
-	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv > doc/results.md
+	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv build/signoff/lna/netlists > doc/results.md
 
 plots:
 	signoff sim signoff/lna.toml sparam wake --corner tt --samples 0 --out build/plots

@@ -6,15 +6,25 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "results" / "values.csv"
 
 
-def table(path):
-    return subprocess.run([sys.executable, str(ROOT / "doc" / "results.py"), str(path)],
+NETLISTS = ROOT / "tests" / "cases" / "results" / "netlists"
+
+
+def table(path, netlists=NETLISTS):
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "results.py"), str(path), str(netlists)],
                           capture_output=True, text=True)
+
+
+def test_extracted_and_schematic_cells_are_named():
+    done = table(CASE)
+    assert done.returncode == 0, done.stderr
+    assert "with lna_core extracted and lna_coil, lna_coil_tap from the SPICE netlist" in done.stdout
 
 
 def test_corners_land_in_their_columns():
     done = table(CASE)
     assert done.returncode == 0, done.stderr
     assert "| s21 | dB | 14.34 |  | 12.25 |  |  |" in done.stdout
+    assert "| k_ground (kground=0.3 lground=100p) |  | 1.917 |  |  | 1.816 |  |" in done.stdout
 
 
 def test_mismatch_extremes_in_both_orders(tmp_path):
@@ -35,3 +45,8 @@ def test_garbled_and_missing_input_fail(tmp_path):
     empty.write_text("row,where,value,unit,netlist\n")
     assert table(empty).returncode != 0
     assert table(tmp_path / "absent.csv").returncode != 0
+
+
+def test_missing_netlists_fail(tmp_path):
+    assert table(CASE, tmp_path).returncode != 0
+    assert table(CASE, tmp_path / "absent").returncode != 0
