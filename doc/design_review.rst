@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan. Their findings (R1 to R21) were folded into the plan and then into the circuits, and no requirement was eased. The tables below give, for each finding, the fix as built and what covers it now. Every figure of the circuit quoted here comes from the schematic with estimated wire loads, simulated in ngspice by ``signoff run signoff/lna.toml`` at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot), and the bench and row that printed it are named beside it. The findings also led to sign-off rows of the project's own (ic1, vce1, vce2, s22, iref_wake, iref_pdown, supply_q, iip3_transistor and im3_slope), which sit beside the rows of the specification.
+The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan. Their findings (R1 to R21) were folded into the plan and then into the circuits, and no requirement was eased. The tables below give, for each finding, the fix as built and what covers it now. Every figure of the circuit quoted in the first two tables comes from the first cut's schematic with estimated wire loads, simulated in ngspice by ``signoff run signoff/lna.toml`` at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot), and the bench and row that printed it are named beside it. The same rows on the extracted core are in doc/results.md. The findings also led to sign-off rows of the project's own (ic1, vce1, vce2, s22, iref_wake, iref_pdown, supply_q, iip3_transistor, im3_slope, k_ground, vce2_wake and vce2_pdown), which sit beside the rows of the specification.
 
 Findings
 --------
@@ -151,7 +151,82 @@ The ground return
 
 R16 mattered more than we expected. In the first cut of the schematic, the load current returning through the 50 pH ground coupled the output back to the input, and the stab bench read a Rollett K of 0.64 near 8.3 GHz. The culprit was the series resonance of L1 with Cm near 8 GHz. A 5 ohm rppd in series with Cm (in ``lna_core``) damps it, and the least K is now 1.26 at fast_cold. Keep that resistor if Cm is ever resized.
 
+Review of the first cut
+-----------------------
+
+The first cut, with every row met on the schematic, was reviewed as built by reviewers with no part in it, who ran short simulations on copies of the project, and a further reading reviewed the change it brought to the plan. Their findings (R22 to R29, C1 to C3) were fixed in the circuit, the benches and the drawn core. Figures in this table come from the extracted core with the lumped coils, printed by ``signoff run signoff/lna.toml`` at the five corners unless a recorded run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R22
+     - With one ground for Le, the tank, the decoupling and the ports, the least K crossed 1 at about 59 pH of ground return at fast_cold and fell to 0.43 at 100 pH.
+     - serious
+     - Two grounds. VSS keeps Le, the bias blocks and every substrate tie. VSSO takes Cm with Rcm and Cdd with its damping, and taps no substrate. ``rig_ground`` returns each through its own ``lground`` (50 pH), coupled by ``kground`` (0.3), and both through ``lshared`` (10 pH).
+     - stab, own row k_ground (K above 1 with 100 pH a ground, k = 0.3 and 25 pH shared). The least K there is 1.75 at fast_cold. ``make ground`` records sparam and stab from 50 to 150 pH in doc/runs/ground_returns.txt. The planted fault le_to_vsso (Le returned to VSSO) fails k_ground.
+   * - C1
+     - Parallel down-bonds 150 um apart couple by about 0.3, and the mutual inductance acts as shared inductance, so a row with uncoupled bonds could pass while a package oscillates.
+     - serious
+     - The fix of R22, with the coupling and the paddle's shared inductance in every bench.
+     - stab, row k_ground.
+   * - E1
+     - Found on the extracted core. The Metal5 bottom plates of the decoupling couple VSSO to VSS through the substrate by about 230 fF, which resonates with the two bonds near 20 GHz. The least K at 100 pH fell to 0.50 at fast_cold, with abs(delta) at 1.05.
+     - serious
+     - A snubber across the grounds, Rgnd (rppd, about 25 ohm) with Cgnd (MIM, about 1 pF), drawn beside Ccas. It keeps the grounds apart at DC and moves no figure at 5.8 GHz by more than 0.05 dB (the ground-resonance note in doc/notes).
+     - stab, rows k and k_ground on the extracted core.
+   * - R23
+     - Cdd (80 um square) and Cdamp (120 um square) exceed MIM.g, 5625 um2 in one MIM device.
+     - serious
+     - Cdd is four 40 um squares and Cdamp four 60 um squares, each its own instance.
+     - DRC of the drawn core in ``signoff run signoff/lna_core.toml`` (zero errors).
+   * - R24
+     - In sleep Q2 holds the whole supply (1.915 V at fast_cold, against the card's vce_max of 1.6 V), which is safe only while its emitter carries no current.
+     - serious
+     - The wake and pdown benches print the largest Vce2 while the output coil, which carries Q2's collector current, carries more than 1 % of its active current. Q1 turns off and on well inside Q2's own transition, so no change of order was needed.
+     - Own rows vce2_wake and vce2_pdown (at most 1.6 V). The worst is 1.22 V waking (fast_cold) and 1.29 V going to sleep (slow_cold).
+   * - R25
+     - Qref's emitter resistor copied 36 times Le's 5.8 GHz loss, but a drawn coil's DC resistance is lower, so Ic1 would run about 11 % high in silicon.
+     - minor
+     - Each coil model has a DC resistance of its own (Le 0.35 ohm, Lb 2.5 ohm, the output coil 1.5 ohm, from top-metal coils of about 10 mohm a square) and an R-L section that adds the rest of the loss at 5.8 GHz, so Q there is unchanged. Qref's emitter resistor is 36 times 0.35 ohm (rppd 20 by 0.7 um). With less emitter degeneration the mirror shows more of the devices' mismatch.
+     - ``tests/test_coils.py`` checks each coil's inductance and Q at 5.8 GHz and its DC resistance. Rows ic1 (3.21 to 3.52 mA) and power_mismatch (8.19 mW at worst over 10 seeds, against 7.28 mW before).
+   * - R26, C2
+     - 30 fF more on COLL moves the output tank by about 170 MHz, and the tank's current also flows through the die's VSSO metal, an inductance that capacitance-only extraction can't see.
+     - serious
+     - Cm, Rcm and the Cdd array share one Metal5 VSSO plate at the COLL and VCC pins, and the layout script prints that return path's inductance from the drawn geometry (5.2 pH). Cm was retuned on the extracted core to a 17.05 um square, which balances S22 between the slow and fast corners.
+     - Row s22 (worst -10.8 dB at slow_hot). ``make tank-return`` records the tank bench at slow_hot with that inductance and 30 fF more on COLL in doc/runs/tank_return.txt.
+   * - R27
+     - The bench reference's 10 Mohm pull-up leaves a tail of about 0.8 us, so the mean over 4 to 5 us read 4.5 % high.
+     - minor
+     - The pdown bench runs 10 us and averages the last microsecond, 8 us after EN falls.
+     - pdown, row pdown (0.51 nA at fast_hot).
+   * - R28
+     - Runs away from 27 C print "The temperature limiting function received NaN", and the rppd model warns "vmax exceeded".
+     - minor
+     - Both come from operating points whose first Newton attempt diverges before gmin stepping finds the point. With nodesets that make the first attempt converge, no figure moves in its first four digits, so nothing was changed.
+     - The simulator-warnings note in doc/notes, with the runs.
+   * - R29
+     - The twotone comment called 100 ns ten beat periods, the stab sweep ended at 19.98 GHz, and Q2's peak Vce at the receiver's largest input (-30 dBm) was never run.
+     - minor
+     - The comment says one period of the 10 MHz spacing, and the stab sweep ends at 20.05 GHz. The -30 dBm run comes with the datasheet.
+     - stab, rows k and delta. pending: datasheet.
+   * - C3
+     - A compression fit at -35 dBm measures integration error, not the circuit.
+     - serious
+     - Not built yet. The model's compression run must hold a 2 ps step, refer each level to the lowest and check the 10 dB per 10 dB growth.
+     - pending: model and model-iip3-quadrature.
+
+Crossings
+---------
+
+``make crossings`` runs sparam, stab, noise, wake and pdown once at six crossings of the specification's ranges: slow transistors at -20 C and at 85 C with bcs passives, fast transistors and passives at 85 C and 1.71 V, ss MOS with bcs HBT, ff MOS with wcs HBT, and fast transistors with wcs passives at -20 C. The record is doc/runs/crossings.txt.
+
 What is covered now
 -------------------
 
-The sign-off run and the pytest suite cover every finding above, except the model's side of R3, R18 and S1, which waits for the Verilog-A model. Every figure is from the schematic. The drawn core and its extracted capacitance come with the layout, and the rows will be judged again then.
+The sign-off runs and the pytest suite cover every finding above, except the model's side of R3, R18, S1 and C3, which waits for the Verilog-A model, and the -30 dBm run of R29, which comes with the datasheet. The core is drawn and extracted, and every row is judged on the extracted core with the lumped coils.

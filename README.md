@@ -4,58 +4,70 @@ coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN 
 
 The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror from a 100 uA reference through an rppd feed resistor, the cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn both off.
 
+The IP has two grounds. VSS returns the input stage (Le, the bias blocks and every substrate tie) and VSSO returns the output tank and the supply decoupling, each on bonds of its own, so that the tank's current stays off the bond that closes Q1's input loop. A small snubber (Rgnd with Cgnd) across the two damps their resonance with the bonds near 20 GHz and keeps them apart at DC.
+
 ```
                                                             VCC
                                                              ║ L2
  RFIN ──┬──┤Cbin├── LBIN ══ Lb ══ BASE ──┬──────┐           TAP ──┤Cbout├──┬── RFOUT
   pad  80f           │                   │      │ b          ║ L1            80f  pad
-                   Rfeed                Cex     Q1 c── MID ──e Q2 c── COLL ── Cm ── Rcm ── VSS
+                   Rfeed                Cex     Q1 c── MID ──e Q2 c── COLL ── Cm ── Rcm ── VSSO
                      │                   │      │ e            │ b
  IREF ────────────── NREF               EMIT ───┘             VCAS <── lna_cbias: S3, Rtop, Rbot, Ccas
           lna_bias: Qref (base via N Rfeed), ║ Le
-          Cref and S2 to VSS on NREF        VSS
- EN ── lna_enable ── ENB ──> S2, S3                          Cdd with its damping from VCC to VSS
+          Cref and S2 to VSS on NREF        VSS ── Rgnd ── Cgnd ── VSSO
+ EN ── lna_enable ── ENB ──> S2, S3                          Cdd with its damping from VCC to VSSO
 ```
 
-Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device.
+Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device in the drawn core, lna_core.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, ideal coils) and was printed by `signoff run signoff/lna.toml` at the five corners of the specification. Nothing is drawn or extracted yet. The full table of every row at every corner is doc/results.md, made by `make results` from the same run.
+Every figure below comes from the extracted core: lna_core drawn by layout/lna_core.py, extracted with its capacitance, between the lumped coils and the bench's pads. It was printed by `signoff run signoff/lna.toml` at the five corners of the specification. signoff marks each of these rows "met on the schematic", because the coils, which the specification keeps outside the drawn core, have no layout; the core itself is the extracted netlist. The full table of every row at every corner is doc/results.md, made by `make results` from the same run.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 dB | 14.35 dB | 12.26 dB | slow_hot |
-| Noise figure at 5.8 GHz | at most 3.8 dB | 1.61 dB | 2.33 dB | slow_hot |
-| S11, 5.725 to 5.850 GHz | at most -9 dB | -37.2 dB | -18.1 dB | slow_hot |
-| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -22.4 dB | -11.1 dB | fast_hot |
-| Ic1 within 2 % after EN rises | at most 1000 ns | 63 ns | 72 ns | slow_cold |
+| S21 at 5.8 GHz | at least 11 dB | 14.12 dB | 11.90 dB | slow_hot |
+| Noise figure at 5.8 GHz | at most 3.8 dB | 1.70 dB | 2.47 dB | slow_hot |
+| S11, 5.725 to 5.850 GHz | at most -9 dB | -24.2 dB | -15.6 dB | fast_cold |
+| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -20.4 dB | -10.8 dB | slow_hot |
+| Ic1 within 2 % after EN rises | at most 1000 ns | 64 ns | 73 ns | slow_cold |
 | VCAS within 10 mV after EN rises | at most 1000 ns | 26 ns | 55 ns | slow_hot |
-| Powered-down supply current | at most 2 uA | | 0.54 nA | fast_hot |
+| Powered-down supply current | at most 2 uA | | 0.51 nA | fast_hot |
 | Active power, reference included | at most 10 mW | 6.60 mW | | |
-| Transient gain after wake-up | at least 11 dB | 14.28 dB | 12.11 dB | slow_hot |
-| Rollett K, 0.5 to 20 GHz | above 1 | 1.72 | 1.26 | fast_cold |
-| abs(delta), 0.5 to 20 GHz | below 1 | 0.944 | 0.948 | fast_hot |
-| S21 over 10 mismatch seeds | at least 11 dB | | 14.01 dB | tt |
-| Active power over 10 mismatch seeds | at most 10 mW | | 7.28 mW | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +1.8 dBm | -1.8 dBm | slow_hot |
+| Transient gain after wake-up | at least 11 dB | 14.05 dB | 11.77 dB | slow_hot |
+| Rollett K, 0.5 to 20 GHz | above 1 | 2.69 | 1.72 | fast_cold |
+| abs(delta), 0.5 to 20 GHz | below 1 | 0.950 | 0.954 | fast_hot |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.88 | 1.75 | fast_cold |
+| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.25 V | 1.29 V | slow_cold |
+| S21 over 10 mismatch seeds | at least 11 dB | | 13.60 dB | tt |
+| Active power over 10 mismatch seeds | at most 10 mW | | 8.19 mW | tt |
+| IIP3 on the transistors (own row) | at least -12 dBm | +2.1 dBm | -0.9 dBm | slow_hot |
 | IIP3 (model) | at least -12 dBm | not built | | |
 | Model S21 against transistors | within 0.5 dB | not built | | |
-| Noise figure, stretch | at most 2.8 dB | 1.61 dB | | |
-| Wake-up, stretch | at most 300 ns | 63 ns | | |
+| Noise figure, stretch | at most 2.8 dB | 1.70 dB | | |
+| Wake-up, stretch | at most 300 ns | 64 ns | | |
 
-Ic1 is 3.42 mA at tt and stays between 3.22 and 3.49 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.81 to 2.95 measured). What is not built or not met yet is listed in signoff/pending, which CI prints.
+Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 2.97 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not built or not met yet is listed in signoff/pending, which CI prints.
+
+## Layout
+
+![The drawn core](doc/lna_core_layout.png)
+
+The core is about 317 by 147 um. The transistors sit on the left, with Q1's four devices in one column around Qref and Q2's two devices in the next, Cex against Q1's base and emitter straps and Ccas over Q2. The output capacitor Cm, its damping resistor and the Cdd array share one Metal5 VSSO plate along the bottom, beside the COLL and VCC pins, and Cdamp sits to the right. Every port is a TopMetal2 pin, and VCAS and MID carry labels for the benches' probes. The picture is made by `make layout-png` from the GDS, which is built by `make layout` and never committed. `make kit-rules` measures LU.b and the wide-metal spacing rule on the GDS with our own script, layout/kit_rules.py, as well as the kit's deck.
 
 ## Set-up
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 and KLayout 0.30 with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and the klayout module, and `signoff`, the sign-off tool that judges every row of the specification and runs the kit's DRC, LVS and extraction on the drawn core. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 python3 -m pip install pytest scikit-rf matplotlib
 make sim
 ```
 
-`make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/, then signoff/pending.
+`make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
+
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL) and `make iip3-transistor`. Their configuration, benches/records.toml, adds the crossings' corners and the tank bench to signoff/lna.toml and stays out of signoff/, so CI doesn't run it.
 
 ## Ports
 
@@ -64,19 +76,21 @@ make sim
 | RFIN | RF input, 50 ohm, DC-blocked inside |
 | RFOUT | RF output, 50 ohm, DC-blocked inside |
 | VCC | supply, 1.71 to 1.89 V |
-| VSS | ground and substrate, returned to the board through 50 pH or less |
+| VSS | input-stage ground and substrate, on bonds of its own |
+| VSSO | output-stage ground for the tank and the supply decoupling, on bonds of its own |
 | EN | enable, CMOS at VCC levels, high for active |
 | IREF | 100 uA reference into the IP, off while EN is low |
 
-The ground return matters for stability. At 100 pH the amplifier is only conditionally stable (Rollett K 0.43 at fast_cold, `make ground`), so the package must keep it at 50 pH or less.
+The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. The amplifier stays unconditionally stable with 100 pH on each ground and 25 pH shared (least K 1.75 at fast_cold). `make ground` records the figures up to 150 pH (doc/runs/ground_returns.txt, extracted core), where the least K is still 1.41 but S22 reaches -9.6 dB at fast_cold.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block |
-| benches/ | ngspice testbenches, one a figure group, and the shared fixtures |
+| layout/ | the klayout.db script that draws lna_core, its picture, and the kit-rule script |
+| benches/ | ngspice testbenches, one a figure group, the shared fixtures, and the configuration of the recorded runs |
 | meas/ | measurement code for what ngspice's own measures can't give |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurement code and the coils |
-| doc/ | design review, results, notes on design failures, plots |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | known-answer tests of the measurement code, the coils and the kit-rule script, and the planted faults |
+| doc/ | design review, results, notes on design failures, recorded runs, plots |
