@@ -27,7 +27,7 @@ signoff: layout
 results:
 	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv build/signoff/lna/netlists > doc/results.md
 
-plots:
+plots: layout
 	signoff sim signoff/lna.toml sparam wake --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec doc
 

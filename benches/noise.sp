@@ -3,15 +3,8 @@
 .include ip/lna.spice
 .include benches/rig.spice
 
-* supply, ground, enable and reference
-VBOARD BOARD 0 {vdd}
-XSUP BOARD VCC rig_supply
-XGND VSS VSSO rig_ground
-VEN ENSRC 0 {vdd}
-REN ENSRC EN 1k
-VON ON 0 1
-XREF BOARD IREFM ON rig_reference
-VIREF IREFM IREF 0
+* supply, ground, EN held high and the reference on
+XRIG VCC VSS VSSO EN IREF rig_awake
 
 * 50 ohm source and load, both noiseless, so that only the LNA's own noise is counted
 VEMF EMF 0 dc 0 ac 1

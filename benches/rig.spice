@@ -31,3 +31,15 @@ RPULL VCC DIODE 10meg
 XMA DIODE DIODE VCC VCC sg13_hv_pmos w=20u l=1u ng=2
 XMB IREF DIODE VCC VCC sg13_hv_pmos w=20u l=1u ng=2
 .ends rig_reference
+
+* Supply, grounds, EN held high through 1 kohm and the reference on: the
+* fixture of every bench that runs the LNA awake from its operating point
+.subckt rig_awake VCC VSS VSSO EN IREF
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS VSSO rig_ground
+VEN ENSRC 0 {vdd}
+REN ENSRC EN 1k
+VON ON 0 1
+XREF BOARD IREF ON rig_reference
+.ends rig_awake

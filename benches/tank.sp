@@ -7,15 +7,8 @@
 * which is the same tank loop. cextra is capacitance that the extraction missed.
 .param lreturn=1f cextra=1f
 
-* supply, ground, enable and reference
-VBOARD BOARD 0 {vdd}
-XSUP BOARD VCC rig_supply
-XGND VSS VSSO rig_ground
-VEN ENSRC 0 {vdd}
-REN ENSRC EN 1k
-VON ON 0 1
-XREF BOARD IREFM ON rig_reference
-VIREF IREFM IREF 0
+* supply, ground, EN held high and the reference on
+XRIG VCC VSS VSSO EN IREF rig_awake
 
 * ports through the pads
 V1 IN 0 dc 0 ac 1 portnum 1 z0 50

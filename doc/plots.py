@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.raw import read_plot  # noqa: E402
 
-NOTE = "schematic, tt (27 C, 1.8 V), `make plots`"
+NOTE = "extracted core, tt (27 C, 1.8 V), `make plots`"
 
 
 def sparameters(spec, out):
