@@ -199,7 +199,7 @@ The first cut, with every row met on the schematic, was reviewed as built by rev
      - 30 fF more on COLL moves the output tank by about 170 MHz, and the tank's current also flows through the die's VSSO metal, an inductance that capacitance-only extraction can't see.
      - serious
      - Cm, Rcm and the Cdd array share one Metal5 VSSO plate at the COLL and VCC pins, and the layout script prints that return path's inductance from the drawn geometry (5.2 pH). Cm was retuned on the extracted core to a 17.05 um square, which balances S22 between the slow and fast corners.
-     - Row s22 (worst -10.8 dB at slow_hot). ``make tank-return`` records the tank bench at slow_hot with that inductance and 30 fF more on COLL in doc/runs/tank_return.txt.
+     - Row s22 (worst -10.8 dB at slow_hot). ``make tank-return`` records the tank bench at slow_hot in doc/runs/tank_return.txt. The 5.2 pH return moves S22 from -10.7 to -10.5 dB, but 30 fF more on COLL takes it to -7.6 dB, so the tank has no room for unextracted capacitance at slow_hot.
    * - R27
      - The bench reference's 10 Mohm pull-up leaves a tail of about 0.8 us, so the mean over 4 to 5 us read 4.5 % high.
      - minor
