@@ -194,12 +194,12 @@ The first cut, with every row met on the schematic, was reviewed as built by rev
      - Qref's emitter resistor copied 36 times Le's 5.8 GHz loss, but a drawn coil's DC resistance is lower, so Ic1 would run about 11 % high in silicon.
      - minor
      - Each coil model has a DC resistance of its own (Le 0.35 ohm, Lb 2.5 ohm, the output coil 1.5 ohm, from top-metal coils of about 10 mohm a square) and an R-L section that adds the rest of the loss at 5.8 GHz, so Q there is unchanged. Qref's emitter resistor is 36 times 0.35 ohm (rppd 20 by 0.7 um). With less emitter degeneration the mirror shows more of the devices' mismatch.
-     - ``tests/test_coils.py`` checks each coil's inductance and Q at 5.8 GHz and its DC resistance. Rows ic1 (3.21 to 3.52 mA) and power_mismatch (8.19 mW at worst over 10 seeds, against 7.28 mW before).
+     - ``tests/test_coils.py`` checks each coil's inductance and Q at 5.8 GHz and its DC resistance. Rows ic1 (3.21 to 3.52 mA) and power_mismatch (8.19 mW at worst over 10 seeds). On the same core and seeds the former 42 ohm resistor and coil model gave 8.07 mW (R33).
    * - R26, C2
      - 30 fF more on COLL moves the output tank by about 170 MHz, and the tank's current also flows through the die's VSSO metal, an inductance that capacitance-only extraction can't see.
      - serious
-     - Cm, Rcm and the Cdd array share one Metal5 VSSO plate at the COLL and VCC pins, and the layout script prints that return path's inductance from the drawn geometry (5.2 pH). Cm was retuned on the extracted core to a 17.05 um square, which balances S22 between the slow and fast corners.
-     - Row s22 (worst -10.8 dB at slow_hot). ``make tank-return`` records the tank bench at slow_hot in doc/runs/tank_return.txt. The 5.2 pH return moves S22 from -10.7 to -10.5 dB, but 30 fF more on COLL takes it to -7.6 dB, so the tank has no room for unextracted capacitance at slow_hot.
+     - Cm, Rcm and the Cdd array share one Metal5 VSSO plate at the COLL and VCC pins, and the layout script prints that return path's inductance from the drawn geometry (5.2 pH). Cm was retuned on the extracted core, with that inductance, to a 17.0 um square, which balances S22 between slow_hot and fast_cold.
+     - Row s22 (worst -10.8 dB at fast_cold). ``make tank-return`` records the tank bench at slow_hot in doc/runs/tank_return.txt. The 5.2 pH return moves S22 from -11.0 to -10.9 dB, but 30 fF more on COLL takes it to -7.8 dB, so the tank has little room for unextracted capacitance at slow_hot.
    * - R27
      - The bench reference's 10 Mohm pull-up leaves a tail of about 0.8 us, so the mean over 4 to 5 us read 4.5 % high.
      - minor
@@ -220,6 +220,41 @@ The first cut, with every row met on the schematic, was reviewed as built by rev
      - serious
      - Not built yet. The model's compression run must hold a 2 ps step, refer each level to the lowest and check the 10 dB per 10 dB growth.
      - pending: model and model-iip3-quadrature.
+
+Review of the change
+--------------------
+
+The change above (two grounds, the snubber, the coils' DC resistance, Cm retuned, the Vce2 rows) was reviewed by a reviewer with no part in it, who ran short simulations on a copy of the extracted core. It found no serious fault. It confirmed that the snubber is needed (K of 0.49 at 100 pH without it), that K stays above 1 from 0.1 to 100 GHz at 50 and 100 pH, that the coil current matches Q2's collector current within 7.2 uA through both transitions, and that the planted fault le_to_vsso still fails k_ground (0.79 at fast_cold). Figures below are from its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R30
+     - S22 and S11 depend on the package far more than K does, because Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path. With 100 pH each, no coupling and 25 pH shared, S22 is -8.8 dB at fast_cold. With VSS at 150 pH and VSSO at 50 pH, S22 is -9.6 dB and S11 -9.8 dB. With 150 pH each and no coupling, S11 is -7.8 dB. K stays above 1.05 in every case.
+     - minor, serious for a package with uncoupled ground bonds
+     - No change to the circuit. The package limits must come from S11 and S22, not from K, and the datasheet states them.
+     - ``make ground`` records sparam and stab at 50 to 150 pH with coupling 0 and 0.3 (doc/runs/ground_returns.txt). pending: datasheet.
+   * - R31
+     - The first retune of Cm left out the drawn VSSO return (5.2 pH), which moved S22 at slow_hot from -10.8 to -10.5 dB, and the tank has about 15 fF of room on COLL before S22 crosses -10 dB.
+     - minor
+     - Cm re-centred to a 17.0 um square with the return included.
+     - Row s22, and the tank bench in ``make tank-return``, where 30 fF more on COLL still fails (-7.8 dB at slow_hot).
+   * - R32
+     - About 5 ns after EN rises, VCAS is up while MID is still low, and Q2 charges MID through its own emitter. At fast_hot it carries about 11 uA (0.3 % of its active current) at up to 1.62 V, and 1.68 V at 0.1 %. The rows hold at 1 %.
+     - minor
+     - No change. The excursion lasts a few nanoseconds at microamps. The datasheet states it.
+     - Row vce2_wake at 1 % (1.22 V at worst). pending: datasheet.
+   * - R33
+     - The mirror's mismatch exceeds the plan's budget. Over 30 seeds at tt the sigma of Ic1 is 11.0 % (2.97 to 4.34 mA), against the plan's 7 %. Over 30 seeds the worst active power is 8.25 mW, and S21 at slow_hot falls to 11.43 dB. The coils' DC resistance added little (8.07 to 8.19 mW at worst over 10 seeds).
+     - minor
+     - No change yet. The rows hold over their 10 seeds at tt.
+     - Rows s21_mismatch and power_mismatch.
 
 Crossings
 ---------

@@ -27,20 +27,20 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 dB | 14.12 dB | 11.90 dB | slow_hot |
-| Noise figure at 5.8 GHz | at most 3.8 dB | 1.70 dB | 2.47 dB | slow_hot |
+| S21 at 5.8 GHz | at least 11 dB | 14.13 dB | 11.94 dB | slow_hot |
+| Noise figure at 5.8 GHz | at most 3.8 dB | 1.70 dB | 2.46 dB | slow_hot |
 | S11, 5.725 to 5.850 GHz | at most -9 dB | -24.2 dB | -15.6 dB | fast_cold |
-| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -20.4 dB | -10.8 dB | slow_hot |
+| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -19.9 dB | -10.8 dB | fast_cold |
 | Ic1 within 2 % after EN rises | at most 1000 ns | 64 ns | 73 ns | slow_cold |
 | VCAS within 10 mV after EN rises | at most 1000 ns | 26 ns | 55 ns | slow_hot |
 | Powered-down supply current | at most 2 uA | | 0.51 nA | fast_hot |
 | Active power, reference included | at most 10 mW | 6.60 mW | | |
-| Transient gain after wake-up | at least 11 dB | 14.05 dB | 11.77 dB | slow_hot |
+| Transient gain after wake-up | at least 11 dB | 14.06 dB | 11.81 dB | slow_hot |
 | Rollett K, 0.5 to 20 GHz | above 1 | 2.69 | 1.72 | fast_cold |
 | abs(delta), 0.5 to 20 GHz | below 1 | 0.950 | 0.954 | fast_hot |
 | Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.88 | 1.75 | fast_cold |
 | Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.25 V | 1.29 V | slow_cold |
-| S21 over 10 mismatch seeds | at least 11 dB | | 13.60 dB | tt |
+| S21 over 10 mismatch seeds | at least 11 dB | | 13.62 dB | tt |
 | Active power over 10 mismatch seeds | at most 10 mW | | 8.19 mW | tt |
 | IIP3 on the transistors (own row) | at least -12 dBm | +2.1 dBm | -0.9 dBm | slow_hot |
 | IIP3 (model) | at least -12 dBm | not built | | |
@@ -81,7 +81,7 @@ Runs too long for CI are make targets that record what they print in doc/runs/, 
 | EN | enable, CMOS at VCC levels, high for active |
 | IREF | 100 uA reference into the IP, off while EN is low |
 
-The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. The amplifier stays unconditionally stable with 100 pH on each ground and 25 pH shared (least K 1.75 at fast_cold). `make ground` records the figures up to 150 pH (doc/runs/ground_returns.txt, extracted core), where the least K is still 1.41 but S22 reaches -9.6 dB at fast_cold.
+The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. The amplifier stays unconditionally stable with 100 pH on each ground and 25 pH shared (least K 1.75 at fast_cold). `make ground` records the figures up to 150 pH with the bonds coupled by 0 or 0.3 (doc/runs/ground_returns.txt, extracted core). K stays above 1.2 throughout, but the matches degrade sooner: with uncoupled 100 pH bonds S22 is -8.6 dB at fast_cold, and at 150 pH S11 reaches -7.7 dB. The package's limits on the grounds therefore come from S11 and S22, not from K.
 
 ## Layout of the repository
 
