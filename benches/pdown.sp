@@ -40,4 +40,10 @@ let conducting = ic2 gt 0.01*ic2_active
 let vce2_conducting = vce2*conducting
 meas tran vce2_pdown_max_v max vce2_conducting
 print idd_ua
+
+* waveforms for the datasheet's timing figure
+let ile = i(l.xdut.xle.l1)
+let vcas = v(xdut.xcore.vcas)
+let en = v(en)
+write pdown.raw en ile vcas
 .endc

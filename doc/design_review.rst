@@ -29,7 +29,7 @@ Findings
      - An IIP3 of -6 dBm needs X_CT near 40 ohm, where NF reaches 3.5 dB at slow_hot.
      - serious
      - Q1 is 4 x npn13G2 Nx=9 at 3.4 mA. Cex is a 15.4 um square MIM (about 358 fF) against Cin near 190 fF, which puts X_CT near 50 ohm for the -9 dBm budget.
-     - twotone at every corner, rows iip3_transistor and im3_slope (also ``make iip3-transistor``). IIP3 on the transistors is +1.8 dBm at tt and -1.8 dBm at worst (slow_hot), with the third-order slope between 2.81 and 2.95. The iip3 row itself is pending with the model.
+     - twotone at every corner, rows iip3_transistor and im3_slope (also ``make iip3-transistor``). IIP3 on the transistors is +2.2 dBm at tt and -0.8 dBm at worst (slow_hot), with the third-order slope between 2.9 and 3.0. The model's IIP3 (row iip3) is -0.6 dBm at worst.
    * - R4
      - With a plain mirror, Ic1 moves from -21 % to +15 % of tt as beta changes over the corners.
      - serious
@@ -103,8 +103,8 @@ Findings
    * - R18
      - Two-tone IIP3 fell from -1.2 to -11.7 dBm as the tones rose from -35 to -20 dBm, because the collector clips.
      - serious
-     - The twotone bench runs tones of -35 dBm, then 6 dB more, and the meas twotone command prints the third-order slope beside IIP3. The model's fit comes with the model.
-     - twotone at every corner (slope 2.81 to 2.95). pending: model, for the fit on the small-signal part of the compression curve.
+     - The twotone bench runs tones of -35 dBm, then 6 dB more, and the meas twotone command prints the third-order slope beside IIP3. The model's compression run takes its coefficients at -40, -30 and -20 dBm, where the gain moves by less than 0.1 dB, and fails unless the compression grows as a cubic.
+     - twotone at every corner (slope 2.9 to 3.0), and the model bench's growth check (9.9 to 10.2 dB for 10.4 dB expected).
    * - R19
      - Le's Q resistance carries Ic1 at DC, and a mirror that leaves its drop of about 6 mV out runs Ic1 low.
      - minor
@@ -138,8 +138,8 @@ A second reading of the plan found two more cases. Nothing was simulated to find
    * - S1
      - Second-order products fed back through Le, its resistance and the base feed make the third-order term complex, so a model fitted to gain compression alone reads IIP3 about 3 dB high at tt and can miss it entirely near slow_hot.
      - serious
-     - Not built yet. The model must fit gain and phase of the fundamental from the same single-tone run, with a cubic conductance and a cubic charge, and be checked against transistor two-tone runs at all five corners.
-     - pending: model and model-iip3-quadrature. The transistor two-tone runs it must be checked against already run at all five corners (twotone bench).
+     - The model fits gain and phase of the fundamental from one single-tone run, each as a cubic conductance and a cubic charge, in a fast part and a slow part that follows the envelope through VCAS's time constant (R34).
+     - Row iip3_model, the model's two-tone IIP3 against the transistors' at every corner (within 0.35 dB).
    * - S2
      - The plan let the collector load sit below the conjugate value, so an S22 near -4.3 dB could ship unnoticed.
      - serious
@@ -213,13 +213,13 @@ The first cut, with every row met on the schematic, was reviewed as built by rev
    * - R29
      - The twotone comment called 100 ns ten beat periods, the stab sweep ended at 19.98 GHz, and Q2's peak Vce at the receiver's largest input (-30 dBm) was never run.
      - minor
-     - The comment says one period of the 10 MHz spacing, and the stab sweep ends at 20.05 GHz. The -30 dBm run comes with the datasheet.
-     - stab, rows k and delta. pending: datasheet.
+     - The comment says one period of the 10 MHz spacing, and the stab sweep ends at 20.05 GHz. A func bench with a -30 dBm tone gives Vce2 of 1.36 V at worst (fast_cold).
+     - stab, rows k and delta. ``make datasheet-runs`` (doc/runs/func_max.txt).
    * - C3
      - A compression fit at -35 dBm measures integration error, not the circuit.
      - serious
-     - Not built yet. The model's compression run must hold a 2 ps step, refer each level to the lowest and check the 10 dB per 10 dB growth.
-     - pending: model and model-iip3-quadrature.
+     - The model's compression run holds a 2 ps step at -40, -30 and -20 dBm, refers each level to the lowest and fails unless the compression grows by the cubic's 10.4 dB from -30 to -20 dBm within 1 dB. Newton's vntol is tightened to 1e-10 there and in the twotone bench (R36).
+     - The model bench at every corner, and tests/test_model_fit.py (a known cubic read back within 1 %, a complex term in both parts, garbled runs that must fail).
 
 Review of the change
 --------------------
@@ -239,7 +239,7 @@ The change above (two grounds, the snubber, the coils' DC resistance, Cm retuned
      - S22 and S11 depend on the package far more than K does, because Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path. With 100 pH each, no coupling and 25 pH shared, S22 is -8.8 dB at fast_cold. With VSS at 150 pH and VSSO at 50 pH, S22 is -9.6 dB and S11 -9.8 dB. With 150 pH each and no coupling, S11 is -7.8 dB. K stays above 1.05 in every case.
      - minor, serious for a package with uncoupled ground bonds
      - No change to the circuit. The package limits must come from S11 and S22, not from K, and the datasheet states them.
-     - ``make ground`` records sparam and stab at 50 to 150 pH with coupling 0 and 0.3 (doc/runs/ground_returns.txt). pending: datasheet.
+     - ``make ground`` records sparam and stab at 50 to 150 pH with coupling 0 and 0.3 (doc/runs/ground_returns.txt). The datasheet sets the package limits from it.
    * - R31
      - The first retune of Cm left out the drawn VSSO return (5.2 pH), which moved S22 at slow_hot from -10.8 to -10.5 dB, and the tank has about 15 fF of room on COLL before S22 crosses -10 dB.
      - minor
@@ -249,12 +249,27 @@ The change above (two grounds, the snubber, the coils' DC resistance, Cm retuned
      - About 5 ns after EN rises, VCAS is up while MID is still low, and Q2 charges MID through its own emitter. At fast_hot it carries about 11 uA (0.3 % of its active current) at up to 1.62 V, and 1.68 V at 0.1 %. The rows hold at 1 %.
      - minor
      - No change. The excursion lasts a few nanoseconds at microamps. The datasheet states it.
-     - Row vce2_wake at 1 % (1.22 V at worst). pending: datasheet.
+     - Row vce2_wake at 1 % (1.22 V at worst). The datasheet states it.
    * - R33
      - The mirror's mismatch exceeds the plan's budget. Over 30 seeds at tt the sigma of Ic1 is 11.0 % (2.97 to 4.34 mA), against the plan's 7 %. Over 30 seeds the worst active power is 8.25 mW, and S21 at slow_hot falls to 11.43 dB. The coils' DC resistance added little (8.07 to 8.19 mW at worst over 10 seeds).
      - minor
      - No change yet. The rows hold over their 10 seeds at tt.
      - Rows s21_mismatch and power_mismatch.
+   * - R34
+     - A model whose third-order term comes from the steady state of the compression run alone reads IIP3 4.1 dB high at tt (+6.2 against +2.1 dBm). The transistors have memory at baseband: with tones 10, 40 and 100 MHz apart their IIP3 is +2.2, -0.7 and -1.3 dBm, because VCAS (4.8 ns) carries the square of the signal back to Q1, and in the steady state this slow term nearly cancels the fast one at tt.
+     - serious for the model
+     - The model fits a fast and a slow third-order term, and the slow term's time constant, from short windows after the tone is stepped on (doc/notes/model-memory.md).
+     - Row iip3_model at every corner.
+   * - R35
+     - With EN rising over 1 us while the reference is already on, Q2 conducts at 1.66 V at slow_hot (1.70 V with 3 us), because S2 releases the mirror before S3 has raised VCAS.
+     - minor, serious for a slow EN driver
+     - No change to the circuit. The datasheet limits EN's rise time to 300 ns (1.22 V at slow_hot), or the reference must come on after EN (doc/notes/en-slow-edge.md).
+     - ``make sequence`` (doc/runs/sequence.txt), which records the failure.
+   * - R36
+     - Two measurement faults: Newton's default vntol (1 uV) reads as 0.0006 dB of compression at -40 dBm and sets a floor under the two-tone products, and meas/tone.py interpolated across a point that ngspice wrote 3 attoseconds after a run's last one, which read the model's IIP3 at fast_cold as -31.7 dBm.
+     - serious for the figures
+     - vntol is 1e-10 in the compression and twotone decks, and meas/tone.py drops points closer than a thousandth of the typical step.
+     - tests/test_meas_tone.py (a record with such a point); the growth check of C3.
 
 Crossings
 ---------
@@ -264,4 +279,4 @@ Crossings
 What is covered now
 -------------------
 
-The sign-off runs and the pytest suite cover every finding above, except the model's side of R3, R18, S1 and C3, which waits for the Verilog-A model, and the -30 dBm run of R29, which comes with the datasheet. The core is drawn and extracted, and every row is judged on the extracted core with the lumped coils.
+The sign-off runs, the recorded runs and the pytest suite cover every finding above. The core is drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.

@@ -1,4 +1,4 @@
-"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,twotone,tone} RAW ..."""
+"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,sequence,twotone,tone} RAW ..."""
 
 import argparse
 import re
@@ -8,6 +8,7 @@ import numpy as np
 
 from .noise import noise_density_v2, noise_figure_db, noise_figure_from_input_db
 from .raw import find_plot, read_raw
+from .sequence import largest_while_conducting, last_rising_edge, settle_times, sleep_current
 from .settle import crossing_time, final_value, relative_band, settle_time
 from .stability import stability
 from .tone import tone_amplitude, transducer_gain_db
@@ -102,6 +103,25 @@ def run_wake(args):
     report("settle_ns", max(current, cascode) * 1e9)
 
 
+def run_sequence(args):
+    given = [value is not None for value in (args.supply, args.sleep_from, args.sleep_to)]
+    if any(given) and not all(given):
+        raise ValueError("--supply, --sleep-from and --sleep-to must be given together")
+    vectors = ["time", args.event, args.current, args.vcas, args.vce2, args.ic2]
+    plot = find_plot(read_raw(args.raw), vectors + ([args.supply] if args.supply else []))
+    time = plot["time"]
+
+    start = last_rising_edge(time, plot[args.event], args.final_window)
+    current, cascode = settle_times(time, plot[args.current], plot[args.vcas], start, args.final_window)
+    figures = {"event_ns": start * 1e9, "ic_settle_ns": current * 1e9, "vcas_settle_ns": cascode * 1e9,
+               "settle_ns": max(current, cascode) * 1e9,
+               "vce2_max_v": largest_while_conducting(time, plot[args.vce2], plot[args.ic2], args.final_window)}
+    if args.supply:
+        figures["idd_sleep_ua"] = sleep_current(time, plot[args.supply], args.sleep_from, args.sleep_to) * 1e6
+    for name, value in figures.items():
+        report(name, value)
+
+
 def run_tone(args):
     plot = find_plot(read_raw(args.raw), ["time", args.out, args.emf])
     time = plot["time"]
@@ -165,6 +185,19 @@ def parser():
     wake.add_argument("--vcas", required=True, help="cascode base, within 10 mV of final")
     wake.add_argument("--final-window", type=float, default=0.5e-6)
     wake.set_defaults(run=run_wake)
+
+    sequence = commands.add_parser("sequence", help="settling after the last event, Vce2 while Q2 conducts, sleep current")
+    sequence.add_argument("raw")
+    sequence.add_argument("--event", required=True, help="the last event's signal, timed at its last rising 50 %% point")
+    sequence.add_argument("--current", required=True, help="Q1's collector current, within 2 %% of final")
+    sequence.add_argument("--vcas", required=True, help="cascode base, within 10 mV of final")
+    sequence.add_argument("--vce2", required=True)
+    sequence.add_argument("--ic2", required=True, help="Q2's collector current, positive when active")
+    sequence.add_argument("--supply", help="supply current to average while asleep")
+    sequence.add_argument("--sleep-from", type=float)
+    sequence.add_argument("--sleep-to", type=float)
+    sequence.add_argument("--final-window", type=float, default=0.5e-6)
+    sequence.set_defaults(run=run_sequence)
 
     twotone = commands.add_parser("twotone", help="IIP3 from two tones, and the third-order slope from a second level")
     twotone.add_argument("raw", nargs="+", help="one run, or two with the second at a higher level")

@@ -28,11 +28,23 @@ def tone_phasor(t, y, freq, t_from, t_to):
         raise ValueError(f"window of {t_to - t_from:g} s is shorter than one cycle at {freq:g} Hz")
     t_end = t_from + cycles / freq
 
-    # samples around the window, without the repeated time points that CubicSpline rejects
+    # samples around the window, without repeated time points. ngspice can end a run
+    # with a second point a few attoseconds after the last one and a different value,
+    # which would throw the spline far off, so a point closer than a thousandth of the
+    # typical step to the one kept before it is dropped.
     first = max(int(np.searchsorted(t, t_from, side="right")) - 3, 0)
     last = min(int(np.searchsorted(t, t_end, side="left")) + 3, t.size)
-    times, keep = np.unique(t[first:last], return_index=True)
-    values = y[first:last][keep]
+    times, values = t[first:last], y[first:last]
+    steps = np.diff(times)
+    if steps.size:
+        floor = 1e-3 * np.median(steps[steps > 0]) if np.any(steps > 0) else 0.0
+        keep = np.concatenate(([True], np.zeros(steps.size, dtype=bool)))
+        kept = times[0]
+        for index in range(1, times.size):
+            if times[index] - kept > floor:
+                keep[index] = True
+                kept = times[index]
+        times, values = times[keep], values[keep]
     if times.size < 4:
         raise ValueError("too few samples in the window to interpolate")
 

@@ -6,7 +6,7 @@ import pytest
 from test_meas_support import run_ngspice
 
 from meas.raw import read_plot
-from meas.tone import tone_amplitude, transducer_gain_db
+from meas.tone import tone_amplitude, tone_phasor, transducer_gain_db
 
 FREQ = 5.8e9
 
@@ -70,3 +70,14 @@ def test_matched_through_line(tmp_path):
     assert emf == pytest.approx(0.2, rel=1e-3)
     assert out == pytest.approx(0.1, rel=1e-3)
     assert transducer_gain_db(out, emf) == pytest.approx(0.0, abs=0.05)
+
+
+def test_phasor_ignores_a_point_attoseconds_after_the_last():
+    freq = 5.8e9
+    t = np.arange(0, 20e-9 + 1e-13, 2e-12)
+    y = 0.05 * np.sin(2 * np.pi * freq * t + 0.3)
+    t_bad = np.append(t, t[-1] + 3e-18)
+    y_bad = np.append(y, y[-1] + 0.005)
+    clean = tone_phasor(t, y, freq, 10e-9, t[-1])
+    assert abs(tone_phasor(t_bad, y_bad, freq, 10e-9, t[-1]) - clean) < 1e-6 * abs(clean)
+    assert abs(tone_phasor(t_bad, y_bad, 1e9, 10e-9, t[-1])) < 1e-4

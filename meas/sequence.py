@@ -1,0 +1,69 @@
+"""Settling after the last event, Q2's peak Vce while it conducts, and the sleep current."""
+
+import numpy as np
+
+from .settle import _mean_over, _waveform, crossing_time, final_value, relative_band, settle_time
+
+CURRENT_BAND_REL = 0.02
+VCAS_BAND_ABS = 0.01
+CONDUCTING_FRACTION = 0.01
+SLEEP_AGREEMENT = 0.02
+
+
+def last_rising_edge(t, y, final_window=0.5e-6):
+    """Last rising crossing of half the final value, which must lie before the final window."""
+    t, y = _waveform(t, y)
+    final = final_value(t, y, final_window)
+    if not final > 0:
+        raise ValueError(f"the event signal ends at {final:g}, it never rises")
+    level = final / 2
+    if y[-1] < level:
+        raise ValueError(f"the event signal ends below half its final value {final:g}")
+
+    # the last sample below the level, so that crossing_time interpolates the last edge
+    below = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
+    if below.size == 0:
+        raise ValueError(f"the event signal never rises through {level:g}")
+    edge = crossing_time(t, y, level, rising=True, after=t[below[-1]])
+
+    if t[-1] - final_window < edge:
+        raise ValueError("the final window begins before the last event")
+    return edge
+
+
+def settle_times(t, current, vcas, start, final_window=0.5e-6):
+    """Seconds from start until the current is within 2 % and VCAS within 10 mV of their finals."""
+    current_final = final_value(t, current, final_window)
+    current_time = settle_time(t, current, start, relative_band(CURRENT_BAND_REL, current_final),
+                               final=current_final)
+    vcas_time = settle_time(t, vcas, start, VCAS_BAND_ABS, final=final_value(t, vcas, final_window))
+    return current_time, vcas_time
+
+
+def largest_while_conducting(t, vce, current, final_window=0.5e-6):
+    """Largest vce over the samples where current exceeds 1 % of its final (active) value."""
+    t, vce = _waveform(t, vce)
+    _, current = _waveform(t, current)
+    active = final_value(t, current, final_window)
+    if not active > 0:
+        raise ValueError(f"Q2's active current is {active:g} A, it must end conducting")
+    conducting = current > CONDUCTING_FRACTION * active
+    return float(np.max(vce[conducting]))
+
+
+def sleep_current(t, current, t_from, t_to):
+    """Mean current over the window, which fails if its two halves disagree by more than 2 %."""
+    t, current = _waveform(t, current)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"sleep window {t_from:g} to {t_to:g} s is not inside the record")
+
+    middle = (t_from + t_to) / 2
+    early = _mean_over(t, current, t_from, middle)
+    late = _mean_over(t, current, middle, t_to)
+    mean = (early + late) / 2
+    if not mean > 0:
+        raise ValueError(f"the sleep current averages {mean:g} A, it must be positive")
+    if abs(late - early) > SLEEP_AGREEMENT * mean:
+        raise ValueError(f"the sleep current still moves, {early:g} A then {late:g} A "
+                         f"over the window's two halves")
+    return mean

@@ -1,0 +1,153 @@
+// Behavioural model of lna_core, fitted at 5.8 GHz at one corner by model/bench.py
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF);
+    inout RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF;
+    electrical RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF;
+    electrical bin, bout, cmb, ddb, gsn, fdb, bdc, edc, cdc, bias, envelope, lag, n1, n2, n3, nl;
+
+    // angular frequency of the fit
+    parameter real w0 = 3.6442474e10;
+
+    // DC blocks, tank capacitor, decoupling and ground snubber, each as series R and C
+    parameter real cbin = 2p from (0:inf);
+    parameter real rbin = 0 from [0:inf);
+    parameter real cbout = 2p from (0:inf);
+    parameter real rbout = 0 from [0:inf);
+    parameter real cm = 0.4p from (0:inf);
+    parameter real rm = 0 from [0:inf);
+    parameter real cdd = 10p from (0:inf);
+    parameter real rdd = 0 from [0:inf);
+    parameter real cgnd = 1p from (0:inf);
+    parameter real rgnd = 0 from [0:inf);
+
+    // pin capacitances to VSS, and the bias feed at LBIN as series R and C
+    parameter real crfin = 0 from [0:inf);
+    parameter real crfout = 0 from [0:inf);
+    parameter real ctap = 0 from [0:inf);
+    parameter real cvcc = 0 from [0:inf);
+    parameter real clbin = 1f from (0:inf);
+    parameter real rlbin = 0 from [0:inf);
+    parameter real rhold = 20k from (0:inf);
+
+    // wiring couplings between pins
+    parameter real k_rfin_base = 0, k_rfin_tap = 0, k_rfin_rfout = 0;
+    parameter real k_lbin_base = 0, k_lbin_tap = 0, k_lbin_rfout = 0;
+    parameter real k_coll_tap = 0, k_coll_rfout = 0, k_coll_vcc = 0;
+
+    // Q1 and Q2: admittances of BASE, EMIT and COLL to VSS apart from gm (g + w c at w0)
+    parameter real gbb = 0, cbb = 0, gbe = 0, cbe = 0, gbc = 0, cbc = 0;
+    parameter real geb = 0, ceb = 0, gee = 0, cee = 0, gec = 0, cec = 0;
+    parameter real gcb = 0, ccb = 0, gce = 0, cce = 0, gcc = 0, ccc = 0;
+
+    // transconductance and its third-order terms, a conductance and a charge, each
+    // in a part that follows the RF waveform and a part that follows vbe's squared
+    // envelope through one time constant (the cascode's base node)
+    // gm rolls off through one pole, tau_gm, which also sets its phase at w0
+    parameter real gm1 = 0.1;
+    parameter real tau_gm = 0 from [0:inf);
+    parameter real gm3 = 0;
+    parameter real cm3 = 0;
+    parameter real gms = 0;
+    parameter real cms = 0;
+    parameter real tau_envelope = 5n from (0:inf);
+
+    // bias: Ic1, the VCC pin's own current, the reference's load, and the wake
+    parameter real ic1 = 3.4m from (0:inf);
+    parameter real ivcc = 0 from [0:inf);
+    parameter real riref = 8k from (0:inf);
+    parameter real tau = 15n from (0:inf);
+    parameter real ven = 0.9;
+    parameter real ven_width = 0.1 from (0:inf);
+
+    // short-circuit noise currents of BASE, EMIT, COLL: Cholesky factor of their
+    // correlation at w0, the imaginary parts through d/dt; LBIN's own noise
+    parameter real l11 = 0 from [0:inf);
+    parameter real l21r = 0, l21i = 0, l22 = 0;
+    parameter real l31r = 0, l31i = 0, l32r = 0, l32i = 0, l33 = 0;
+    parameter real slbin = 0 from [0:inf);
+
+    // DC tracking of BASE, EMIT, COLL, so that the fitted conductances carry no DC
+    parameter real tau_dc = 1u from (0:inf);
+
+    real vbe, on, vb, ve, vc;
+
+    analog begin
+        // DC blocks and the return networks
+        I(RFIN, bin) <+ V(RFIN, bin) / max(rbin, 1m);
+        I(bin, LBIN) <+ cbin * ddt(V(bin, LBIN));
+        I(TAP, bout) <+ V(TAP, bout) / max(rbout, 1m);
+        I(bout, RFOUT) <+ cbout * ddt(V(bout, RFOUT));
+        I(COLL, cmb) <+ cm * ddt(V(COLL, cmb));
+        I(cmb, VSSO) <+ V(cmb, VSSO) / max(rm, 1m);
+        I(VCC, ddb) <+ cdd * ddt(V(VCC, ddb));
+        I(ddb, VSSO) <+ V(ddb, VSSO) / max(rdd, 1m);
+        I(VSSO, gsn) <+ cgnd * ddt(V(VSSO, gsn));
+        I(gsn, VSS) <+ V(gsn, VSS) / max(rgnd, 1m);
+
+        // pins
+        I(RFIN, VSS) <+ crfin * ddt(V(RFIN, VSS));
+        I(RFOUT, VSS) <+ crfout * ddt(V(RFOUT, VSS));
+        I(TAP, VSS) <+ ctap * ddt(V(TAP, VSS));
+        I(VCC, VSS) <+ cvcc * ddt(V(VCC, VSS));
+        I(LBIN, fdb) <+ V(LBIN, fdb) / max(rlbin, 1m);
+        I(fdb, VSS) <+ clbin * ddt(V(fdb, VSS));
+
+        // rhold keeps LBIN, and through Lb BASE, at EMIT's DC level, so that
+        // vbe carries the signal alone. Near 1 Mohm the transient stalls at the
+        // EN edge; 20 kohm loads LBIN by 50 uS, a tenth of the feed's own loss.
+        I(LBIN, EMIT) <+ V(LBIN, EMIT) / rhold;
+
+        // couplings
+        I(RFIN, BASE) <+ k_rfin_base * ddt(V(RFIN, BASE));
+        I(RFIN, TAP) <+ k_rfin_tap * ddt(V(RFIN, TAP));
+        I(RFIN, RFOUT) <+ k_rfin_rfout * ddt(V(RFIN, RFOUT));
+        I(LBIN, BASE) <+ k_lbin_base * ddt(V(LBIN, BASE));
+        I(LBIN, TAP) <+ k_lbin_tap * ddt(V(LBIN, TAP));
+        I(LBIN, RFOUT) <+ k_lbin_rfout * ddt(V(LBIN, RFOUT));
+        I(COLL, TAP) <+ k_coll_tap * ddt(V(COLL, TAP));
+        I(COLL, RFOUT) <+ k_coll_rfout * ddt(V(COLL, RFOUT));
+        I(COLL, VCC) <+ k_coll_vcc * ddt(V(COLL, VCC));
+
+        // DC levels, tracked well below the band
+        I(bdc, VSS) <+ tau_dc * ddt(V(bdc, VSS)) + V(bdc, BASE);
+        I(edc, VSS) <+ tau_dc * ddt(V(edc, VSS)) + V(edc, EMIT);
+        I(cdc, VSS) <+ tau_dc * ddt(V(cdc, VSS)) + V(cdc, COLL);
+        vb = V(BASE, bdc);
+        ve = V(EMIT, edc);
+        vc = V(COLL, cdc);
+        vbe = vb - ve;
+
+        // Q1 and Q2 apart from gm
+        I(BASE, VSS) <+ gbb * vb + gbe * ve + gbc * vc + ddt(cbb * vb + cbe * ve + cbc * vc);
+        I(EMIT, VSS) <+ geb * vb + gee * ve + gec * vc + ddt(ceb * vb + cee * ve + cec * vc);
+        I(COLL, VSS) <+ gcb * vb + gce * ve + gcc * vc + ddt(ccb * vb + cce * ve + ccc * vc);
+
+        // bias after EN, first order
+        on = 0.5 * (1 + tanh((V(EN, VSS) - ven) / ven_width));
+        I(bias, VSS) <+ tau * ddt(V(bias, VSS)) + V(bias, VSS) - on;
+
+        // collector current: Ic1, gm, and the cubic conductance and charge
+        I(envelope, VSS) <+ tau_envelope * ddt(V(envelope, VSS)) + V(envelope, VSS) - vbe * vbe;
+        I(lag, VSS) <+ tau_gm * ddt(V(lag, VSS)) + V(lag, VSS) - vbe;
+        I(COLL, EMIT) <+ V(bias, VSS) * (ic1 + gm1 * V(lag, VSS) + gm3 * pow(vbe, 3) + gms * vbe * V(envelope, VSS));
+        I(COLL, EMIT) <+ V(bias, VSS) * ddt(cm3 * pow(vbe, 3) + cms * vbe * V(envelope, VSS));
+
+        // the rest of the core's supply current, and the reference's load
+        I(VCC, VSS) <+ ivcc * V(bias, VSS);
+        I(IREF, VSS) <+ V(IREF, VSS) / riref;
+
+        // noise
+        I(n1, VSS) <+ V(n1, VSS) + white_noise(1, "n1");
+        I(n2, VSS) <+ V(n2, VSS) + white_noise(1, "n2");
+        I(n3, VSS) <+ V(n3, VSS) + white_noise(1, "n3");
+        I(nl, VSS) <+ V(nl, VSS) + white_noise(1, "nl");
+        I(BASE, VSS) <+ l11 * V(n1, VSS);
+        I(EMIT, VSS) <+ l21r * V(n1, VSS) + l22 * V(n2, VSS) + ddt(l21i * V(n1, VSS)) / w0;
+        I(COLL, VSS) <+ l31r * V(n1, VSS) + l32r * V(n2, VSS) + l33 * V(n3, VSS)
+                        + ddt(l31i * V(n1, VSS) + l32i * V(n2, VSS)) / w0;
+        I(LBIN, VSS) <+ sqrt(slbin) * V(nl, VSS);
+    end
+endmodule

@@ -1,0 +1,224 @@
+import numpy as np
+import pytest
+
+from meas.tone import tone_phasor
+from model import fit
+from model.bench import ROOT, BenchError, body, cex_line, split_subcircuits
+
+FREQ = 5.8e9
+OMEGA = 2 * np.pi * FREQ
+
+
+def cubic_gains(a1, a3, b3, amplitudes):
+    """Fundamental gain of y = a1 x + a3 x^3 + b3 d(x^3)/dt, sampled and read by tone_phasor."""
+    t = np.arange(0, 50e-9, 0.5e-12)
+    gains = []
+    for amplitude in amplitudes:
+        x = amplitude * np.sin(OMEGA * t)
+        cube_rate = 3 * x ** 2 * amplitude * OMEGA * np.cos(OMEGA * t)
+        y = a1 * x + a3 * x ** 3 + b3 * cube_rate
+        gains.append(tone_phasor(t, y, FREQ, 10e-9, 40e-9) / tone_phasor(t, x, FREQ, 10e-9, 40e-9))
+    return np.array(gains)
+
+
+AMPLITUDES = [fit.emf_amplitude(level) for level in (-40, -30, -20)]
+
+
+def test_memoryless_cubic_read_back():
+    a1, a3 = 2.5, -40.0
+    kappa, growth, expected = fit.compression(AMPLITUDES, cubic_gains(a1, a3, 0, AMPLITUDES))
+    assert kappa.real == pytest.approx(0.75 * a3 / a1, rel=0.01)
+    assert abs(kappa.imag) < 0.01 * abs(kappa.real)
+    assert growth[-1] == pytest.approx(expected[-1], abs=0.05)
+
+
+def test_complex_third_order_term_read_back_in_both_parts():
+    a1, a3, b3 = 2.5, -40.0, 30.0 / OMEGA
+    kappa, _, _ = fit.compression(AMPLITUDES, cubic_gains(a1, a3, b3, AMPLITUDES))
+    known = 0.75 * (a3 + 1j * OMEGA * b3) / a1
+    assert kappa.real == pytest.approx(known.real, rel=0.01)
+    assert kappa.imag == pytest.approx(known.imag, rel=0.01)
+
+
+def test_compression_that_does_not_grow_as_a_cubic_fails():
+    gains = cubic_gains(2.5, -40.0, 0, AMPLITUDES)
+    gains[1] = gains[0] * (1 + 3 * (gains[1] / gains[0] - 1))
+    with pytest.raises(ValueError, match="cubic"):
+        fit.compression(AMPLITUDES, gains)
+
+
+def test_compression_rejects_garbled_input():
+    gains = cubic_gains(2.5, -40.0, 0, AMPLITUDES)
+    with pytest.raises(ValueError):
+        fit.compression(AMPLITUDES[:2], gains[:2])
+    with pytest.raises(ValueError):
+        fit.compression(AMPLITUDES[::-1], gains[::-1])
+    broken = gains.copy()
+    broken[2] = np.nan
+    with pytest.raises(ValueError):
+        fit.compression(AMPLITUDES, broken)
+    with pytest.raises(ValueError):
+        fit.compression(AMPLITUDES, [gains[0]] * 3)
+
+
+def test_iip3_of_a_known_cubic():
+    # y = x - x^3 / 3: A_ip3^2 = 4/3 |a1/a3| = 4 V^2, so IIP3 = 4 / (8 * 50) W = 10 dBm
+    kappa = 0.75 * (-1 / 3) / 1
+    assert fit.iip3_from_kappa_dbm(kappa) == pytest.approx(10.0, abs=1e-9)
+    assert fit.iip3_from_kappa_dbm(kappa / 2) == pytest.approx(10.0 + 10 * np.log10(2), abs=1e-9)
+
+
+def test_cubic_coefficients_move_the_gain_as_measured():
+    # a stage whose gain is G = gm Z / (1 + gm Zf), so d(ln G)/d(gm) = 1 / (gm (1 + gm Zf))
+    gm, zf, vbe = 0.1, 20 + 5j, 2.0 - 1.0j
+    sensitivity = 1 / (gm * (1 + gm * zf))
+    gm3, cm3 = 0.3, 2e-12
+    kappa = 0.75 * abs(vbe) ** 2 * (gm3 + 1j * OMEGA * cm3) * sensitivity
+    back = fit.cubic_coefficients(kappa, vbe, sensitivity, OMEGA)
+    assert back == pytest.approx((gm3, cm3), rel=1e-9)
+
+
+def test_admittance_read_back():
+    rng = np.random.default_rng(7)
+    y = rng.normal(size=(4, 4)) + 1j * rng.normal(size=(4, 4))
+    v = np.eye(4) + 0.01 * rng.normal(size=(4, 4))
+    assert fit.admittance(v, y @ v) == pytest.approx(y)
+    singular = np.ones((4, 4))
+    with pytest.raises(ValueError, match="independent"):
+        fit.admittance(singular, y @ singular)
+    with pytest.raises(ValueError):
+        fit.admittance(v[:3], (y @ v)[:3])
+
+
+def test_series_rc_read_back():
+    r, c = 3.0, 400e-15
+    y = 1 / (r + 1 / (1j * OMEGA * c))
+    assert fit.series_rc(y, OMEGA) == pytest.approx((r, c), rel=1e-12)
+    with pytest.raises(ValueError, match="capacitive"):
+        fit.series_rc(1 / (r + 1j * OMEGA * 1e-9), OMEGA)
+    assert fit.shunt_capacitance(1e-3 + 1j * OMEGA * 20e-15, OMEGA) == pytest.approx(20e-15)
+    with pytest.raises(ValueError):
+        fit.shunt_capacitance(-1j * 1e-3, OMEGA)
+
+
+@pytest.mark.parametrize("turn", [1j, -1j, 0.8 + 0.9j])
+def test_cross_spectrum_read_back(turn):
+    sx, sy, sxy = 4.0, 9.0, 1.5 - 2.0j
+    plain = sx + sy + 2 * sxy.real
+    turned = sx + abs(turn) ** 2 * sy + 2 * (np.conj(turn) * sxy).real
+    assert fit.cross_spectrum(sx, sy, plain, turned, turn) == pytest.approx(sxy)
+
+
+def test_cross_spectrum_rejects_bad_input():
+    with pytest.raises(ValueError):
+        fit.cross_spectrum(4.0, 9.0, 13.0, 13.0, 1.0)
+    with pytest.raises(ValueError):
+        fit.cross_spectrum(4.0, np.nan, 13.0, 13.0, 1j)
+
+
+def test_cholesky_read_back_and_rejects():
+    lower = np.array([[2, 0, 0], [1 + 1j, 3, 0], [0.5 - 2j, 1j, 1]])
+    matrix = lower @ lower.conj().T
+    assert fit.cholesky(matrix) == pytest.approx(lower)
+    with pytest.raises(ValueError, match="Hermitian"):
+        fit.cholesky(matrix + np.triu(np.ones((3, 3)), 1))
+    with pytest.raises(ValueError, match="positive"):
+        fit.cholesky(-matrix)
+
+
+def test_settle_tau():
+    assert fit.settle_tau(np.log(50) * 10e-9) == pytest.approx(10e-9)
+    with pytest.raises(ValueError):
+        fit.settle_tau(0)
+
+
+NETLIST = """* header
+.subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF
+X3 BASE EMIT cap_cmim l=15.4u w=15.4u
+X4 RFIN LBIN cap_cmim l=36u w=36u
+.ends lna_core
+* coil
+.subckt lna_coil A B l=1n q=10 rdc=0.1
+L1 A B {l}
+.ends lna_coil
+"""
+
+
+def test_netlist_split_and_cex():
+    blocks = split_subcircuits(NETLIST)
+    assert sorted(blocks) == ["lna_coil", "lna_core"]
+    assert cex_line(blocks["lna_core"]).startswith("X3 BASE EMIT")
+    with pytest.raises(BenchError):
+        cex_line(blocks["lna_coil"])
+    with pytest.raises(BenchError, match="no .ends"):
+        split_subcircuits(".subckt open A B\nR1 A B 1\n")
+
+
+def test_deck_body_drops_the_core_and_roots_its_includes():
+    text = body("benches/sparam.sp")
+    assert "lna_core.spice" not in text
+    assert not text.startswith("* sparam")
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes and all(path.startswith("/") for path in includes)
+
+
+def test_memory_fit_reads_back_fast_slow_and_tau():
+    times = np.arange(1, 61) * 1e-9
+    fast, slow, tau = 1.2 + 0.6j, -1.5 - 0.1j, 6e-9
+    kappas = fast + slow * (1 - np.exp(-times / tau))
+    grid = np.geomspace(0.5e-9, 50e-9, 400)
+    got_fast, got_slow, got_tau, residual = fit.memory_fit(times, kappas, grid)
+    assert got_tau == pytest.approx(tau, rel=0.02)
+    assert got_fast == pytest.approx(fast, rel=0.02)
+    assert got_slow == pytest.approx(slow, rel=0.02)
+    assert residual < 1e-3
+
+
+def test_memory_fit_rejects_bad_input():
+    times = np.arange(1, 11) * 1e-9
+    grid = np.geomspace(0.5e-9, 50e-9, 100)
+    with pytest.raises(ValueError, match="edge"):
+        fit.memory_fit(times, 1 + 0.1 * times / 1e-9 + 0j, grid)
+    with pytest.raises(ValueError):
+        fit.memory_fit(times[::-1], np.ones(10, dtype=complex), grid)
+    with pytest.raises(ValueError):
+        fit.memory_fit(times[:3], np.ones(3, dtype=complex), grid)
+    broken = np.ones(10, dtype=complex)
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        fit.memory_fit(times, broken, grid)
+
+
+def test_one_db_point_of_a_known_curve():
+    levels = np.arange(-20.0, 1.0, 2.0)
+    # compression of a cubic with kappa = -1 / A_1dB^2 scale: 20 log10(1 - A^2 / A0^2)
+    amplitudes = fit.emf_amplitude(levels)
+    squared_at_point = fit.emf_amplitude(-7.0) ** 2 / (1 - 10 ** (-1 / 20))
+    compression = 20 * np.log10(1 - amplitudes ** 2 / squared_at_point)
+    assert fit.one_db_point(levels, compression) == pytest.approx(-7.0, abs=0.15)
+    assert fit.one_db_point(levels, compression - 0.5) < fit.one_db_point(levels, compression)
+
+
+def test_one_db_point_fails_without_a_crossing():
+    levels = np.arange(-20.0, 1.0, 2.0)
+    with pytest.raises(ValueError, match="short of 1 dB"):
+        fit.one_db_point(levels, -0.01 * np.ones_like(levels))
+    with pytest.raises(ValueError, match="lowest"):
+        fit.one_db_point(levels, -2 * np.ones_like(levels))
+
+
+def coil_lines(path):
+    """The coil cell and its parameters on each coil instance of a netlist."""
+    found = []
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        cells = [word for word in words if word.startswith("lna_coil")]
+        if words and words[0].upper().startswith("X") and cells:
+            found.append((cells[0], sorted(word for word in words if "=" in word)))
+    return sorted(found)
+
+
+def test_fixture_coils_match_the_macro():
+    macro = coil_lines("ip/lna.spice")
+    assert len(macro) == 3
+    assert coil_lines("benches/model/fixture.sp") == macro

@@ -23,7 +23,7 @@ Double lines are the coils, lumped models outside the drawn core. Everything els
 
 ## Results
 
-Every figure below comes from the extracted core: lna_core drawn by layout/lna_core.py, extracted with its capacitance, between the lumped coils and the bench's pads. It was printed by `signoff run signoff/lna.toml` at the five corners of the specification. signoff marks each of these rows "met on the schematic", because the coils, which the specification keeps outside the drawn core, have no layout; the core itself is the extracted netlist. The full table of every row at every corner is doc/results.md, made by `make results` from the same run.
+Every figure below comes from the extracted core: lna_core drawn by layout/lna_core.py, extracted with its capacitance, between the lumped coils and the bench's pads. The three model rows come from the Verilog-A model fitted to that extracted core at the same corner. It was printed by `signoff run signoff/lna.toml` at the five corners of the specification. signoff marks each of these rows "met on the schematic", because the coils, which the specification keeps outside the drawn core, have no layout; the core itself is the extracted netlist. The full table of every row at every corner is doc/results.md, made by `make results` from the same run.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -42,13 +42,14 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 | Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.25 V | 1.29 V | slow_cold |
 | S21 over 10 mismatch seeds | at least 11 dB | | 13.62 dB | tt |
 | Active power over 10 mismatch seeds | at most 10 mW | | 8.19 mW | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +2.1 dBm | -0.9 dBm | slow_hot |
-| IIP3 (model) | at least -12 dBm | not built | | |
-| Model S21 against transistors | within 0.5 dB | not built | | |
+| IIP3 on the transistors (own row) | at least -12 dBm | +2.2 dBm | -0.8 dBm | slow_hot |
+| IIP3 (model) | at least -12 dBm | +2.4 dBm | -0.6 dBm | slow_hot |
+| Model S21 against transistors | within 0.5 dB | 0.003 dB | 0.003 dB | fast_cold |
+| Model IIP3 against transistors (own row) | within 1.5 dB | +0.15 dB | +0.33 dB | slow_cold |
 | Noise figure, stretch | at most 2.8 dB | 1.70 dB | | |
 | Wake-up, stretch | at most 300 ns | 64 ns | | |
 
-Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 2.97 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not built or not met yet is listed in signoff/pending, which CI prints.
+Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 3.00 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -58,16 +59,22 @@ The core is about 317 by 147 um. The transistors sit on the left, with Q1's four
 
 ## Set-up
 
-The project needs ngspice 45 and KLayout 0.30 with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and the klayout module, and `signoff`, the sign-off tool that judges every row of the specification and runs the kit's DRC, LVS and extraction on the drawn core. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, KLayout 0.30 and OpenVAF with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and the klayout module, and `signoff`, the sign-off tool that judges every row of the specification and runs the kit's DRC, LVS and extraction on the drawn core. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-python3 -m pip install pytest scikit-rf matplotlib
+python3 -m pip install pytest scikit-rf scipy matplotlib
 make sim
 ```
 
 `make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
 
-Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL) and `make iip3-transistor`. Their configuration, benches/records.toml, adds the crossings' corners and the tank bench to signoff/lna.toml and stays out of signoff/, so CI doesn't run it.
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (five out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm) and `make linearity` (the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
+
+The datasheet for a designer who integrates the macro is doc/datasheet.md: pins, operating and package limits, the power-down and wake-up sequence with the out-of-sequence cases, the electrical table, the curves, the sensitivities and the behavioural model.
+
+## Model
+
+model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT and COLL with their correlation; a fast and a slow third-order term from one single-tone compression transient; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4.8 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH.
 
 ## Ports
 
@@ -91,6 +98,7 @@ The benches return each ground through 50 pH of bonds, coupled to the other's by
 | layout/ | the klayout.db script that draws lna_core, its picture, and the kit-rule script |
 | benches/ | ngspice testbenches, one a figure group, the shared fixtures, and the configuration of the recorded runs |
 | meas/ | measurement code for what ngspice's own measures can't give |
+| model/ | the Verilog-A model of lna_core and the Python that fits it and runs it (the model bench) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | known-answer tests of the measurement code, the coils and the kit-rule script, and the planted faults |
 | doc/ | design review, results, notes on design failures, recorded runs, plots |

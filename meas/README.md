@@ -13,6 +13,7 @@ The raw reader accepts binary and ASCII raw files with any number of plots. A co
 | `noise RAW --freq F --out V --emf E` | as above, plus one `AC Analysis` plot with `frequency`, V and E at the same frequency as the noise point | `nf_db` |
 | `settle RAW --signal S --en EN (--band-rel R \| --band-abs B) --name N [--final-window W]` | one plot with `time`, S and EN | N, in ns |
 | `tone RAW --out V --emf E --freq F --from T1 --to T2` | one plot with `time`, V and E | `gain_db` |
+| `sequence RAW --event E --current I --vcas V --vce2 C --ic2 Q [--supply S --sleep-from T1 --sleep-to T2]` | one plot with `time` and the named vectors | `event_ns`, `ic_settle_ns` (within 2 %), `vcas_settle_ns` (within 10 mV), `settle_ns`, `vce2_max_v` (while Q2 carries more than 1 % of its active current), and `idd_sleep_ua` with `--supply` |
 
 Vector names are matched without regard to case.
 
@@ -95,3 +96,7 @@ These hold for ngspice 45 and were checked with the decks in `tests/cases/meas/`
 - Source currents are named `i(vname)`. Writing selected vectors (`write f.raw v(out) v(emf)`) still writes the scale (`time` or `frequency`) first.
 - ngspice lowercases the title line of the deck in the raw file.
 - `set filetype=ascii` selects ASCII output for later `write` commands. Binary files are about a third the size and are read faster.
+
+### tone
+
+The tone's phasor is taken over whole cycles from a cubic spline through the samples. A sample closer than a thousandth of the typical step to the one before it is dropped first, because ngspice can end a run with a second point a few attoseconds after the last one and a different value, and the spline would swing far off between the two.

@@ -1,0 +1,180 @@
+# coupledemitter-lna datasheet
+
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 6.6 mW awake, wakes from EN in under 80 ns and draws under a nanoampere asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.39, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside.
+
+```
+                                                            VCC
+                                                             ║ L2
+ RFIN ──┬──┤Cbin├── LBIN ══ Lb ══ BASE ──┬──────┐           TAP ──┤Cbout├──┬── RFOUT
+  pad  80f           │                   │      │ b          ║ L1            80f  pad
+                   Rfeed                Cex     Q1 c── MID ──e Q2 c── COLL ── Cm ── Rcm ── VSSO
+                     │                   │      │ e            │ b
+ IREF ────────────── NREF               EMIT ───┘             VCAS <── S3, Rtop, Rbot, Ccas
+          Qref mirror (36:1),            ║ Le
+          Cref and S2 to VSS on NREF    VSS ── Rgnd ── Cgnd ── VSSO
+ EN ── inverter ── ENB ──> S2, S3                            Cdd with its damping from VCC to VSSO
+```
+
+The drawn core (lna_core, about 317 by 147 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core extracted with its capacitance, between the lumped coils and 80 fF pads.
+
+## Pins
+
+| Pin | Direction | Function | DC level awake (tt) |
+|---|---|---|---|
+| RFIN | input | RF input, 50 ohm, DC-blocked by Cbin (1.95 pF) | 0 V |
+| RFOUT | output | RF output, 50 ohm, DC-blocked by Cbout (1.95 pF) | 0 V |
+| VCC | supply | 1.71 to 1.89 V, decoupled on the die to VSSO | 1.8 V |
+| VSS | ground | input stage: Le's return, the bias blocks and every substrate tie | 0 V |
+| VSSO | ground | output stage: the tank capacitor Cm and the supply decoupling | 0 V |
+| EN | input | enable, active high, a thick-oxide CMOS inverter on VCC | VCC |
+| IREF | input | 100 uA bias reference, sunk by the Qref mirror | 0.73 to 0.85 V |
+| LBIN, BASE, EMIT, COLL, TAP | coil terminals | Lb from LBIN to BASE, Le from EMIT to VSS, the tapped coil from COLL through TAP to VCC | |
+
+VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF across them damps their resonance with the bonds near 20 GHz.
+
+## Operating conditions
+
+| Parameter | Condition | Min | Max | Unit |
+|---|---|---|---|---|
+| Supply, VCC | | 1.71 | 1.89 | V |
+| Temperature | | -20 | 85 | C |
+| Reference current into IREF | awake | | 100 | uA |
+| IREF pin voltage, reference compliance | awake and in transitions | | 1.2 | V |
+| EN rise time, 10 to 90 % | reference already on | | 300 | ns |
+| Input power at RFIN | Q2's Vce held under 1.6 V | | -30 | dBm |
+| VSS and VSSO bonds, each | side by side, coupled by 0.3 or more, 25 pH shared | | 100 | pH |
+| VSS and VSSO bonds, each | uncoupled, 25 pH shared | | 50 | pH |
+| VCC bond | with 0.2 ohm, to a stiff board supply | | 1 | nH |
+
+The package limits come from S11 and S22, not from stability, because Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). With 100 pH on each ground, coupled by 0.3 and 25 pH shared, the worst S22 is -10.7 dB and S11 -12.7 dB (fast_cold), and K stays at 1.75 or more (row k_ground). With the same bonds uncoupled, S22 falls to -8.6 dB at fast_cold, so uncoupled bonds must stay at 50 pH or less (S22 -10.4 dB). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit is the receiver's largest signal, where Q2's peak Vce is 1.36 V at fast_cold (`make datasheet-runs`, doc/runs/func_max.txt, extracted).
+
+## Power-down and wake-up sequence
+
+Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN with an edge under 300 ns. To sleep, lower EN and turn the reference off together. While EN is low the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
+
+![Waking and going to sleep at tt](timing_tt.png)
+
+The figure comes from the wake and pdown benches at tt on the extracted core (`make plots`). Ic1 there is the current in Le, which also carries Q1's base current. EN rises through 1 kohm with a 2 ns edge, and the reference follows EN within 10 ns.
+
+| Corner | Ic1 within 2 % after EN | VCAS within 10 mV after EN | Largest Vce2 while Q2 conducts, waking / sleeping | Supply current asleep |
+|---|---|---|---|---|
+| tt | 63.6 ns | 26.1 ns | 1.17 / 1.25 V | |
+| slow_cold | 73.0 ns | 30.3 ns | 1.21 / 1.29 V | |
+| slow_hot | 65.7 ns | 54.9 ns | 1.12 / 1.25 V | |
+| fast_cold | 59.0 ns | 22.6 ns | 1.22 / 1.27 V | |
+| fast_hot | 54.4 ns | 22.4 ns | 1.12 / 1.22 V | 0.51 nA |
+
+These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. About 5 ns after EN rises, Q2 charges MID through its own emitter, at about 11 uA (0.3 % of its active current) and up to 1.62 V at fast_hot for a few nanoseconds. That is below the 1 % threshold and is stated here for the reliability review.
+
+### Out of sequence
+
+Each case was run on the extracted core at the five corners by `make sequence` (doc/runs/sequence.txt). Times count from the last event's 50 % point, and 0 means the signal was already within its band. "Largest Vce2" is taken while Q2 carries more than 1 % of its active current.
+
+| Case | Last event | Ic1 within 2 % | VCAS within 10 mV | Largest Vce2 | Supply current asleep |
+|---|---|---|---|---|---|
+| IREF arriving 500 ns after EN | reference on at 605 ns | 50 to 69 ns | 0 to 52 ns | 1.22 V | |
+| IREF left on while EN is low, then EN rising | EN at 5.0 us | 44 to 62 ns | 23 to 30 ns | 1.32 V | 100.1 to 100.4 uA |
+| EN falling 47 ns into a wake-up, rising 100 ns later | EN at 248 ns | 54 to 73 ns | 22 to 55 ns | 1.27 V | |
+| EN with a 1 us edge, reference already on | EN at 600 ns | 8 to 47 ns | 0 to 50 ns | **1.66 V** at slow_hot | |
+| VCC ramping over 10 us with EN high | VCC at 5.1 us | 2.8 to 3.1 us | 4.94 us | 1.22 V | |
+
+Ic1 here is I(Le) - I(Lb), which is Q1's collector current itself. With the reference 500 ns late, Q1 waits for it and then settles as in a normal wake-up. Left on while EN is low, the reference's current flows to VSS through S2. The glitch case falls at 147 ns, when Ic1 is about half way up, and the second rise settles as a fresh wake-up. During the supply ramp Ic1 is within 2 % of its final value from about 8 us on, when VCC has reached about 1.4 V, because the mirror holds Ic1 once Q1 and Q2 have headroom. VCAS follows VCC through the divider and is within 10 mV about 60 ns before the ramp ends at 10.1 us.
+
+The slow EN edge is the one case that fails. With the reference already on, a 1 us edge lets S2 release the mirror while S3 is still weak and VCAS is near 0.6 V, so Q1 pulls MID low and Q2 conducts with 1.66 V across it at slow_hot (1.70 V with a 3 us edge). A 300 ns edge gives 1.22 V, and turning the reference on after EN has crossed half of VCC gives 1.12 V even with the 1 us edge. Hence the 300 ns limit above, or else the reference must follow EN.
+
+## Electrical characteristics
+
+| Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|---|
+| S21 at 5.8 GHz | at least 11 | 14.13 | 13.76 | 11.94 | 15.27 | 13.87 | dB |
+| Noise figure at 5.8 GHz | at most 3.8 | 1.70 | 1.63 | 2.46 | 1.23 | 1.84 | dB |
+| S11, worst from 5.725 to 5.850 GHz | at most -9 | -24.2 | -31.3 | -17.1 | -15.6 | -19.4 | dB |
+| S22, worst from 5.725 to 5.850 GHz | at most -10 | -19.9 | -11.6 | -11.2 | -10.8 | -10.9 | dB |
+| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.06 | 13.63 | 11.81 | 15.28 | 13.87 | dB |
+| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +2.2 | +0.0 | -0.8 | +0.0 | -0.0 | dBm |
+| IIP3, same tones, model | at least -12 | +2.4 | +0.4 | -0.6 | +0.3 | +0.2 | dBm |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.69 | 2.98 | 4.16 | 1.72 | 2.44 | |
+| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.950 | 0.946 | 0.945 | 0.953 | 0.954 | |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.88 | 1.76 | 1.87 | 1.75 | 1.97 | |
+| Ic1 | 2.9 to 3.9 | 3.42 | 3.38 | 3.21 | 3.52 | 3.49 | mA |
+| Vce1 | at least 0.45 | 0.62 | 0.50 | 0.58 | 0.67 | 0.76 | V |
+| Vce2, peak with the -40 dBm tone | at most 1.6 | 1.21 | 1.24 | 1.15 | 1.26 | 1.16 | V |
+| IREF pin, highest waking | at most 1.2 | 0.80 | 0.85 | 0.76 | 0.83 | 0.73 | V |
+| Q of the VCC bond against the decoupling | at most 5 | 1.25 | 1.26 | 1.27 | 1.27 | 1.29 | |
+| Active power, reference included | at most 10 | 6.60 | | | | | mW |
+| Supply current asleep | at most 2 uA | | | | | 0.51 | nA |
+
+Over 10 mismatch seeds at tt, S21 is 13.62 dB at worst and the active power 8.19 mW at worst (rows s21_mismatch and power_mismatch).
+
+The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
+
+![S-parameters at tt](sparam_tt.png)
+
+![Noise figure at tt](nf_tt.png)
+
+![Stability at tt](stab_tt.png)
+
+![Wake-up at tt](wake_tt.png)
+
+These four come from the sparam, noise_band, stab and wake benches at tt on the extracted core (`make plots`).
+
+## Linearity
+
+LINEARITY_TEXT
+
+![Compression and two-tone products from the model](linearity_tt.png)
+
+The IIP3 depends on the tones' spacing, because VCAS carries the square of the signal back to Q1 with a time constant of about 4.8 ns. Two-tone runs at tt on the extracted core from the operating point gave +2.2 dBm with tones 10 MHz apart, -0.7 dBm 40 MHz apart and -1.3 dBm 100 MHz apart. These were scratch runs made while the model was fitted (doc/notes/model-memory.md) and are not recorded by a make target. The specification's figure is at a 10 MHz spacing.
+
+## Sensitivities
+
+| What | Run | Result |
+|---|---|---|
+| Ic1 against Le's DC resistance, 0.2 to 0.7 ohm | `make datasheet-runs`, doc/runs/le_rdc.txt, extracted, tt, slow_cold, fast_hot | -0.28 mA per ohm (-8 % per ohm) and -0.32 dB of S21 per ohm; 3.47 to 3.33 mA at tt |
+| S21 and S22 with the drawn VSSO return (5.2 pH) | `make tank-return`, doc/runs/tank_return.txt, extracted, slow_hot | S21 11.95 dB, S22 -10.87 dB (-11.04 dB without it) |
+| S21 and S22 with 30 fF more on COLL | same run | S21 11.65 dB, S22 -7.81 dB: the tank has about 15 fF of room before S22 crosses -10 dB |
+| Q2's peak Vce with a -30 dBm tone | `make datasheet-runs`, doc/runs/func_max.txt, extracted, five corners | 1.22 to 1.36 V (fast_cold), gain within 0.02 dB of the -40 dBm figure |
+| Ic1 over 30 mismatch seeds at tt | design review R33, extracted | sigma 11 %, 2.97 to 4.34 mA |
+
+Le's DC resistance sets Ic1 because Qref's emitter resistor copies 36 times Le's 0.35 ohm. A drawn Le with more DC resistance runs Ic1 low, and Qref's emitter resistor (XRE in ip/lna_bias.spice) should then be redrawn to 36 times the coil's measured DC resistance. The tank needs the COLL wiring kept short, since capacitance that the extraction doesn't see detunes the output.
+
+## Behavioural model
+
+model/lna_core.va is a Verilog-A model of lna_core, compiled with OpenVAF, with the core's ports. It stands between the same coils and pads as the drawn core, and its parameters are fitted at each corner by the model bench (`python3 -m model.bench`, run by `signoff run signoff/lna.toml` as the bench model) from the extracted core at that corner:
+
+- the small-signal admittances of the core's nine RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex (C_T), the tank capacitor, the DC blocks and the decoupling are named elements;
+- the short-circuit noise currents of BASE, EMIT and COLL with their correlation, and LBIN's own noise, from .noise at 5.8 GHz;
+- a fast and a slow third-order term, each a cubic conductance and a cubic charge, and the slow term's time constant, from one single-tone compression transient stepped on at -40, -30 and -20 dBm;
+- Ic1, the core's own supply current and the reference's load from the operating point, and the bias time constant from the wake transient.
+
+Its agreement with the extracted core, from `signoff run signoff/lna.toml` (bench model):
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|
+| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.003 | 0.002 | 0.001 | 0.003 | 0.001 | dB |
+| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.15 | +0.33 | +0.21 | +0.22 | +0.17 | dB |
+| Noise figure, model | 1.74 | 1.67 | 2.51 | 1.25 | 1.86 | dB |
+| Noise figure, transistors | 1.70 | 1.63 | 2.46 | 1.23 | 1.84 | dB |
+| Ic1 within 2 % after EN, model | 65.5 | 75.5 | 67.3 | 61.2 | 55.9 | ns |
+| Ic1 within 2 % after EN, transistors | 63.6 | 73.0 | 65.7 | 59.0 | 54.4 | ns |
+| gm at 5.8 GHz | 112.6 | 125.9 | 88.0 | 139.1 | 98.9 | mS |
+| C_T = Cin + Cex | 586 | 650 | 646 | 527 | 522 | fF |
+| Cex, from the extracted netlist | 358 | 394 | 394 | 323 | 323 | fF |
+| K = Cin/C_T | 0.389 | 0.395 | 0.390 | 0.387 | 0.382 | |
+| Time constant of the slow third-order term | 4.8 | 5.2 | 4.8 | 4.3 | 4.5 | ns |
+| Bias time constant | 16.3 | 18.7 | 16.8 | 15.1 | 13.9 | ns |
+
+The model's noise figure runs 0.02 to 0.04 dB high, because the noise of the decoupling's and the snubber's resistors is not among its sources, and its wake-up 1.5 to 2.5 ns slow, because one time constant stands in for a delay followed by a rise. The model card for a corner is written by the bench to build/signoff/lna/spec/model/CORNER/lna_core_model.spice, and the deck that uses it includes that card and model/lna_core.va compiled with `openvaf`.
+
+The model carries its linear part exactly at 5.8 GHz only. Away from the band its admittances are those of fixed conductances and capacitances, so it is not a model for stability or out-of-band work. Its noise is white, with the correlation fitted at 5.8 GHz. The bias follows EN with one time constant and does not model the power-down state or the out-of-sequence cases.
+
+## What the chip provides
+
+- The coils Lb (1.732 nH, Q 10, 2.5 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.591 nH and 0.382 nH coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistor redrawn to match Le.
+- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT and EN. The core has no ESD device, and any protection adds capacitance that the input and output matches must absorb.
+- The 100 uA reference, sinking into IREF with at least 1.2 V of compliance, switched off with EN.
+- Bonds for VSS, VSSO and VCC within the limits above.
+
+## Board simulation
+
+`make touchstone` writes a two-port Touchstone file for each of the five corners under build/touchstone/ (lna_tt.s2p and so on), from 0.5 to 20 GHz in 25 MHz steps with 50 ohm ports, from the extracted core with the lumped coils and 80 fF pads. The files are built, not committed.
