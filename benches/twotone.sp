@@ -24,11 +24,11 @@ XPADO OUT VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN IREF lna
 
-.options method=gear reltol=1e-4 vntol=1e-10
+.options method=gear reltol=1e-4 vntol=1e-8
 .control
 * The products sit near -94 dBm. Without a 2 ps step limit the integration error
 * leaves a floor near -70 dBm, and the third-order slope reads under 1. Newton's
-* default vntol of 1 uV is a tenth of the product's amplitude, so it is tightened.
+* default vntol of 1 uV is a tenth of the product's amplitude, so it is 10 nV.
 save v(emf) v(out)
 tran 1n 0.6u 0 2p
 write twotone_low.raw v(emf) v(out)

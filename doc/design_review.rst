@@ -138,7 +138,7 @@ A second reading of the plan found two more cases. Nothing was simulated to find
    * - S1
      - Second-order products fed back through Le, its resistance and the base feed make the third-order term complex, so a model fitted to gain compression alone reads IIP3 about 3 dB high at tt and can miss it entirely near slow_hot.
      - serious
-     - The model fits gain and phase of the fundamental from one single-tone run, each as a cubic conductance and a cubic charge, in a fast part and a slow part that follows the envelope through VCAS's time constant (R34).
+     - The model fits gain and phase of the fundamental from single-tone runs at three levels, each as a cubic conductance and a cubic charge, in a fast part and a slow part that follows the envelope through VCAS's time constant (R34).
      - Row iip3_model, the model's two-tone IIP3 against the transistors' at every corner (within 0.35 dB).
    * - S2
      - The plan let the collector load sit below the conjugate value, so an S22 near -4.3 dB could ship unnoticed.
@@ -218,7 +218,7 @@ The first cut, with every row met on the schematic, was reviewed as built by rev
    * - C3
      - A compression fit at -35 dBm measures integration error, not the circuit.
      - serious
-     - The model's compression run holds a 2 ps step at -40, -30 and -20 dBm, refers each level to the lowest and fails unless the compression grows by the cubic's 10.4 dB from -30 to -20 dBm within 1 dB. Newton's vntol is tightened to 1e-10 there and in the twotone bench (R36).
+     - The model's compression run holds a 2 ps step at -40, -30 and -20 dBm, refers each level to the lowest and fails unless the compression grows by the cubic's 10.4 dB from -30 to -20 dBm within 1 dB. Newton's vntol is tightened to 10 nV there and in the twotone bench (R36).
      - The model bench at every corner, and tests/test_model_fit.py (a known cubic read back within 1 %, a complex term in both parts, garbled runs that must fail).
 
 Review of the change
@@ -268,8 +268,13 @@ The change above (two grounds, the snubber, the coils' DC resistance, Cm retuned
    * - R36
      - Two measurement faults: Newton's default vntol (1 uV) reads as 0.0006 dB of compression at -40 dBm and sets a floor under the two-tone products, and meas/tone.py interpolated across a point that ngspice wrote 3 attoseconds after a run's last one, which read the model's IIP3 at fast_cold as -31.7 dBm.
      - serious for the figures
-     - vntol is 1e-10 in the compression and twotone decks, and meas/tone.py drops points closer than a thousandth of the typical step.
+     - vntol is 10 nV in the compression and twotone decks, and meas/tone.py drops points closer than a thousandth of the typical step.
      - tests/test_meas_tone.py (a record with such a point); the growth check of C3.
+   * - R37
+     - The model's transients stalled with "timestep too small" at the EN edge, at the reference's turn-on and at a run's last point, at two or three corners a run, with and without the planted fault: a charge term of gm and of the cube that grows without bound with frequency, a single series R and C for the decoupling that left the VCC bond ringing with a Q near 13, state nodes of 1 S whose d/dt dwarfed the circuit at attosecond steps, and the model's restart after alterparam and reset.
+     - serious for the model bench, whose rows then have no figure
+     - gm's phase and the cubic charge pass a pole, the decoupling is fitted as Cdd beside its damping branch from 1 to 5.8 GHz, the state nodes are scaled to 1 uS, and each level is a run of its own (doc/notes/model-memory.md).
+     - The model bench at every corner, with and without the fault q1_instance_short.
 
 Crossings
 ---------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the model's compression and two-tone products from a `make linearity` run."""
+"""Plot compression, the model's and the transistors', and the model's two-tone products from a `make linearity` run."""
 
 import csv
 import sys
@@ -15,9 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 def read(path):
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
-    tone = [row for row in rows if row["kind"] == "tone"]
+    tone = {side: [row for row in rows if row["kind"] == f"tone_{side}"] for side in ("model", "transistors")}
     twotone = [row for row in rows if row["kind"] == "twotone"]
-    if len(tone) < 3 or len(twotone) < 3:
+    if min(len(tone["model"]), len(tone["transistors"]), len(twotone)) < 3:
         raise SystemExit(f"{path}: too few tone or two-tone rows")
     return tone, twotone
 
@@ -30,8 +30,9 @@ def main(csv_path, png_path, corner):
     tone, twotone = read(csv_path)
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.4), dpi=100)
 
-    pin = column(tone, "pin_dbm")
-    left.plot(pin, column(tone, "gain_db"), marker=".")
+    for side, marker in (("model", "."), ("transistors", "x")):
+        left.plot(column(tone[side], "pin_dbm"), column(tone[side], "gain_db"), marker=marker, label=side)
+    left.legend(fontsize=7)
     left.set_xlabel("input, one tone (dBm)")
     left.set_ylabel("transducer gain (dB)")
     left.set_title("compression at 5.8 GHz", fontsize=9)
@@ -53,7 +54,7 @@ def main(csv_path, png_path, corner):
     right.grid(True, linewidth=0.3)
     right.legend(fontsize=7)
 
-    figure.suptitle(f"Model fitted to the extracted core, {corner}, `make linearity`", fontsize=9)
+    figure.suptitle(f"Model fitted to the extracted core, and the extracted core, {corner}, `make linearity`", fontsize=9)
     figure.tight_layout(rect=(0, 0, 1, 0.94))
     figure.savefig(png_path)
 

@@ -25,10 +25,14 @@ COUPLINGS = (("rfin", "base"), ("rfin", "tap"), ("rfin", "rfout"), ("lbin", "bas
              ("lbin", "rfout"), ("coll", "tap"), ("coll", "rfout"), ("coll", "vcc"))
 NOISE_OUTPUTS = ("nb", "ne", "nc", "nl", "sbe", "sbc", "sec", "jbe", "jbc", "jec")
 COMPRESSION_LEVELS_DBM = (-40, -30, -20)
+FIXTURE_FREQS = (1e9, 3.4e9, 5.8e9)
+DAMPING_TAUS = np.geomspace(1e-13, 1e-9, 2000)
+TWO_TONE_LEVELS_DBM = (-35, -35 + 20 * np.log10(2))
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 TROUBLE = re.compile(r"error|abort|timestep too small|singular matrix|no such|unknown", re.I)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 GM_STEP = 1e-3
+TAU_CHARGE = 1e-12
 TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.5e-6, t_to=0.6e-6)
 COMPRESSION_WINDOW = (100e-9, 150e-9)
 RAMP = 0.5e-9
@@ -157,20 +161,21 @@ def fixture(runner, netlists, name):
     plots = read_raw(folder / "fixture_ac.raw")
     if len(plots) != len(PORTS):
         raise BenchError(f"{name}: {len(plots)} AC runs, expected {len(PORTS)}")
-    voltages = np.zeros((len(PORTS), len(PORTS)), dtype=complex)
-    currents = np.zeros_like(voltages)
-    turns = {}
-    for run, plot in enumerate(plots):
-        if abs(plot["frequency"][0].real - 5.8e9) > 1e3:
-            raise BenchError(f"{name}: AC run {run} is not at 5.8 GHz")
-        for row, port in enumerate(PORTS):
-            voltages[row, run] = plot[f"v({port})"][0]
-            currents[row, run] = -plot[f"i(vp{port})"][0]
-        if PORTS[run] == "emit":
-            turns["e"] = plot["v(je)"][0] / plot["i(vpemit)"][0]
-        if PORTS[run] == "coll":
-            turns["c"] = plot["v(jc)"][0] / plot["i(vpcoll)"][0]
-    y = fit.admittance(voltages, currents)
+    ys = {}
+    for point, target in enumerate(FIXTURE_FREQS):
+        voltages = np.zeros((len(PORTS), len(PORTS)), dtype=complex)
+        currents = np.zeros_like(voltages)
+        for run, plot in enumerate(plots):
+            if plot.points != len(FIXTURE_FREQS) or abs(plot["frequency"][point].real - target) > 1e3:
+                raise BenchError(f"{name}: AC run {run} is not at {FIXTURE_FREQS} Hz")
+            for row, port in enumerate(PORTS):
+                voltages[row, run] = plot[f"v({port})"][point]
+                currents[row, run] = -plot[f"i(vp{port})"][point]
+        ys[target] = fit.admittance(voltages, currents)
+    band = FIXTURE_FREQS.index(5.8e9)
+    turns = {"e": plots[PORTS.index("emit")]["v(je)"][band] / plots[PORTS.index("emit")]["i(vpemit)"][band],
+             "c": plots[PORTS.index("coll")]["v(jc)"][band] / plots[PORTS.index("coll")]["i(vpcoll)"][band]}
+    y = ys[5.8e9]
 
     spectra = read_raw(folder / "fixture_noise.raw")
     if len(spectra) != len(NOISE_OUTPUTS):
@@ -189,7 +194,7 @@ def fixture(runner, netlists, name):
     for key in ("ic1_ma", "ivcc_ma", "v_iref_v"):
         if key not in figures:
             raise BenchError(f"{name}: the operating point printed no {key}")
-    return y, noise, psd["nl"], figures
+    return ys, noise, psd["nl"], figures
 
 
 def drive(runner, netlists, name):
@@ -205,18 +210,25 @@ def gain(plot, start, stop):
     return tone_phasor(t, plot["v(out)"], FREQ, start, stop) / tone_phasor(t, plot["v(emf)"], FREQ, start, stop)
 
 
+def label(level):
+    return f"m{-level:g}" if level < 0 else f"p{level:g}"
+
+
+def tone_plot(runner, deck, netlists, name, level, output):
+    """One run of a deck whose source the runner sets to the EMF of level dBm."""
+    folder, _ = runner.run(f"{name}_{label(level)}", deck, netlists, [output],
+                           [f".param amp={fit.emf_amplitude(level):.9g}"])
+    return find_plot(read_raw(folder / output), ["time", "v(emf)", "v(out)"])
+
+
 def compression_gains(runner, netlists, name):
     """Steady gains at each level, and the third-order term in short windows after the step."""
-    text = body("benches/model/compress.sp")
-    if f"time/{RAMP * 1e9:g}n" not in text:
+    deck = body("benches/model/compress.sp")
+    if f"time/{RAMP * 1e9:g}n" not in deck:
         raise BenchError(f"{name}: the compression deck's ramp is not {RAMP * 1e9:g} ns")
-    outputs = [f"compress_{-level}.raw" for level in COMPRESSION_LEVELS_DBM]
-    folder, _ = runner.run(name, text, netlists, outputs)
-    plots, steps = [], []
-    for output in outputs:
-        plot = find_plot(read_raw(folder / output), ["time", "v(emf)", "v(out)"])
-        steps.append(float(np.max(np.diff(plot["time"]))))
-        plots.append(plot)
+    plots = [tone_plot(runner, deck, netlists, name, level, "compress.raw")
+             for level in COMPRESSION_LEVELS_DBM]
+    steps = [float(np.max(np.diff(plot["time"]))) for plot in plots]
     if max(steps) > 2.0001e-12:
         raise BenchError(f"{name}: a time step of {max(steps):g} s exceeds 2 ps")
     amplitudes = [fit.emf_amplitude(level) for level in COMPRESSION_LEVELS_DBM]
@@ -259,11 +271,11 @@ def wake_settle(runner, netlists, name):
 
 
 def two_tone_iip3(runner, netlists, name):
-    outputs = ["twotone_low.raw", "twotone_high.raw"]
-    folder, _ = runner.run(name, body("benches/twotone.sp"), netlists, outputs)
+    """IIP3 at -35 dBm a tone and the third-order slope from there to 6 dB more."""
+    deck = body("benches/model/twotone_level.sp")
     results = []
-    for output in outputs:
-        plot = find_plot(read_raw(folder / output), ["time", "v(emf)", "v(out)"])
+    for level in TWO_TONE_LEVELS_DBM:
+        plot = tone_plot(runner, deck, netlists, name, level, "twotone.raw")
         results.append(two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], **TWO_TONE))
     low, high = results
     slope = (high["pim3_dbm"] - low["pim3_dbm"]) / (high["pin_dbm"] - low["pin_dbm"])
@@ -272,7 +284,8 @@ def two_tone_iip3(runner, netlists, name):
 
 # the model's parameters
 
-def linear_parameters(y, noise, lbin_noise, figures, settle):
+def linear_parameters(ys, noise, lbin_noise, figures, settle):
+    y = ys[5.8e9]
     index = {port: PORTS.index(port) for port in PORTS}
 
     def element(a, b):
@@ -282,10 +295,15 @@ def linear_parameters(y, noise, lbin_noise, figures, settle):
         return y[index[port]].sum()
 
     parameters = {}
-    for name, (a, b) in {"bin": ("rfin", "lbin"), "bout": ("tap", "rfout"), "m": ("coll", "vsso"),
-                         "dd": ("vcc", "vsso")}.items():
+    for name, (a, b) in {"bin": ("rfin", "lbin"), "bout": ("tap", "rfout"), "m": ("coll", "vsso")}.items():
         resistance, capacitance = fit.series_rc(element(a, b), OMEGA)
         parameters["r" + name], parameters["c" + name] = resistance, capacitance
+
+    # Cdd beside its damping branch, from VCC to VSSO at both frequencies
+    decoupling = [-ys[freq][index["vcc"], index["vsso"]] for freq in FIXTURE_FREQS]
+    parameters["cdd"], parameters["cdamp"], parameters["rdamp"] = fit.damped_decoupling(
+        2 * np.pi * np.array(FIXTURE_FREQS), decoupling, DAMPING_TAUS)
+    parameters["rdd"] = 0.0
 
     # VSSO's own path to VSS is what is left of its row
     rgnd, cgnd = fit.series_rc(shunt("vsso"), OMEGA)
@@ -373,7 +391,8 @@ def setup():
 def fit_model(runner, transistors, model, card, blocks):
     """Fit every parameter from the drawn core at this corner and write the model card."""
     found = {}
-    y, noise, lbin_noise, figures = fixture(runner, transistors, "transistors_fixture")
+    ys, noise, lbin_noise, figures = fixture(runner, transistors, "transistors_fixture")
+    y = ys[5.8e9]
     found.update(y=y, noise=noise)
     found["cex"] = cex_capacitance(runner, cex_line(blocks["lna_core"]), [])
     found["settle"], _ = wake_settle(runner, transistors, "transistors_wake")
@@ -385,16 +404,18 @@ def fit_model(runner, transistors, model, card, blocks):
     found.update(fast=fast, slow=slow)
 
     # linear part, then the third-order terms from the model's own sensitivity of gain to gm
-    parameters = linear_parameters(y, noise, lbin_noise, figures, found["settle"])
+    parameters = linear_parameters(ys, noise, lbin_noise, figures, found["settle"])
     model_card(parameters, card)
     gain, vbe = drive(runner, model, "model_drive")
     model_card(dict(parameters, gm1=parameters["gm1"] * (1 + GM_STEP)), card)
     gain_stepped, _ = drive(runner, model, "model_drive_stepped")
     gm = parameters["gm1"] / (1 + 1j * OMEGA * parameters["tau_gm"])
     sensitivity = np.log(gain_stepped / gain) / (gm * GM_STEP)
-    parameters["gm3"], parameters["cm3"] = fit.cubic_coefficients(fast, vbe, sensitivity, OMEGA)
-    parameters["gms"], parameters["cms"] = fit.cubic_coefficients(slow, vbe, sensitivity, OMEGA,
-                                                                  weight=0.5)
+    cubic = fit.cubic_coefficients(fast, vbe, sensitivity, OMEGA)
+    envelope = fit.cubic_coefficients(slow, vbe, sensitivity, OMEGA, weight=0.5)
+    parameters["gm3"], parameters["cm3"] = fit.through_pole(*cubic, OMEGA, TAU_CHARGE)
+    parameters["gms"], parameters["cms"] = fit.through_pole(*envelope, OMEGA, TAU_CHARGE)
+    parameters["tau_charge"] = TAU_CHARGE
     parameters["tau_envelope"] = tau_envelope
     model_card(parameters, card)
     return parameters, found
@@ -431,7 +452,8 @@ def main():
     iip3_transistors, slope_transistors = two_tone_iip3(runner, transistors, "transistors_twotone")
 
     # the model through the same decks
-    y_model, noise_model, _, _ = fixture(runner, model, "model_fixture")
+    ys_model, noise_model, _, _ = fixture(runner, model, "model_fixture")
+    y_model = ys_model[5.8e9]
     s21_model = s21_db(runner, model, "model_sparam")
     nf_model = noise_figure(runner, model, "model_noise")
     model_amplitudes, model_gains, _, _ = compression_gains(runner, model, "model_compress")

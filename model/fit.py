@@ -73,20 +73,26 @@ def emf_amplitude(dbm, resistance=50.0):
     return 2 * np.sqrt(2 * resistance * 1e-3 * 10 ** (dbm / 10))
 
 
+def rising_series(keys, values, least, what, each):
+    """Positive, rising real keys with one finite complex value each."""
+    keys = np.asarray(keys, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if keys.ndim != 1 or keys.shape != values.shape or keys.size < least:
+        raise ValueError(f"need {least} {what} or more, with one {each} each")
+    if not (np.all(np.isfinite(keys)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{what} or their {each}s hold NaN or infinity")
+    if np.any(np.diff(keys) <= 0) or keys[0] <= 0:
+        raise ValueError(f"{what} must be positive and rising")
+    return keys, values
+
+
 def compression(amplitudes, gains, tolerance_db=SLOPE_TOLERANCE_DB):
     """Third-order term kappa of G(A) = G0 (1 + kappa A^2) from gains at rising EMF amplitudes.
 
     Each level is referred to the lowest. The change of gain must grow with A^2, within
     tolerance_db for each step, or the run measured something else (numerics, clipping).
     """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    gains = np.asarray(gains, dtype=complex)
-    if amplitudes.ndim != 1 or amplitudes.shape != gains.shape or amplitudes.size < 3:
-        raise ValueError("need three levels or more, with one gain each")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
-        raise ValueError("amplitudes or gains hold NaN or infinity")
-    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0:
-        raise ValueError("amplitudes must be positive and rising")
+    amplitudes, gains = rising_series(amplitudes, gains, 3, "levels", "gain")
     if np.any(gains == 0):
         raise ValueError("a gain is zero")
 
@@ -140,15 +146,8 @@ def memory_fit(times, kappas, taus):
     waveform and the slow part an envelope with one time constant. fast and slow
     are complex and fitted by least squares at each tau of the given grid.
     """
-    times = np.asarray(times, dtype=float)
-    kappas = np.asarray(kappas, dtype=complex)
+    times, kappas = rising_series(times, kappas, 4, "windows", "kappa")
     taus = np.asarray(taus, dtype=float)
-    if times.ndim != 1 or times.shape != kappas.shape or times.size < 4:
-        raise ValueError("need four windows or more, with one kappa each")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(kappas))):
-        raise ValueError("times or kappas hold NaN or infinity")
-    if np.any(times <= 0) or np.any(np.diff(times) <= 0):
-        raise ValueError("window times must be positive and rising")
     if taus.size < 3 or np.any(taus <= 0):
         raise ValueError("need a grid of three or more positive time constants")
 
@@ -178,3 +177,41 @@ def one_db_point(levels, compression_db):
         raise ValueError("the gain is 1 dB down at the lowest level already")
     low, high = compression_db[last - 1], compression_db[last]
     return float(levels[last - 1] + (-1.0 - low) / (high - low) * (levels[last] - levels[last - 1]))
+
+
+def damped_decoupling(omegas, admittances, taus):
+    """C, and Cd with Rd in series beside it, from admittances at two or more frequencies.
+
+    y = j w C + j w Cd / (1 + j w Rd Cd); for each time constant Rd Cd of the grid, C and
+    Cd follow by least squares, and the best fit is kept.
+    """
+    omegas = np.asarray(omegas, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if omegas.size < 2 or omegas.shape != admittances.shape or np.any(omegas <= 0):
+        raise ValueError("need admittances at two or more positive frequencies")
+    if not np.all(np.isfinite(admittances)):
+        raise ValueError("admittances hold NaN or infinity")
+    best = None
+    for tau in np.asarray(taus, dtype=float):
+        basis = np.column_stack([1j * omegas, 1j * omegas / (1 + 1j * omegas * tau)])
+        stacked = np.vstack([basis.real, basis.imag])
+        target = np.concatenate([admittances.real, admittances.imag])
+        (plain, damped), *_ = np.linalg.lstsq(stacked, target, rcond=None)
+        residual = float(np.sum((stacked @ [plain, damped] - target) ** 2))
+        if plain > 0 and damped > 0 and (best is None or residual < best[0]):
+            best = (residual, tau, plain, damped)
+    if best is None:
+        raise ValueError("no time constant of the grid gives positive capacitances")
+    residual, tau, plain, damped = best
+    if tau in (taus[0], taus[-1]):
+        raise ValueError(f"the damping time constant {tau:g} s lies on the edge of the grid")
+    return plain, damped, tau / damped
+
+
+def through_pole(conductance, charge, omega, tau):
+    """Conductance and charge that give g + j w c at omega when the charge's d/dt
+    passes a pole, j w / (1 + j w tau), as the model computes it."""
+    target = complex(conductance, omega * charge)
+    scale = 1 + (omega * tau) ** 2
+    charge_through = target.imag * scale / omega
+    return target.real - charge_through * omega ** 2 * tau / scale, charge_through

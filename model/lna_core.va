@@ -6,12 +6,13 @@
 module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF);
     inout RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF;
     electrical RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF;
-    electrical bin, bout, cmb, ddb, gsn, fdb, bdc, edc, cdc, bias, envelope, lag, n1, n2, n3, nl;
+    electrical bin, bout, cmb, ddb, dmp, gsn, fdb, bdc, edc, cdc, bias, envelope, lag, charge, n1, n2, n3, nl;
 
     // angular frequency of the fit
     parameter real w0 = 3.6442474e10;
 
-    // DC blocks, tank capacitor, decoupling and ground snubber, each as series R and C
+    // DC blocks, tank capacitor, decoupling and ground snubber, each as series R and C;
+    // the decoupling's damping branch too, fitted with Cdd from 1 to 5.8 GHz
     parameter real cbin = 2p from (0:inf);
     parameter real rbin = 0 from [0:inf);
     parameter real cbout = 2p from (0:inf);
@@ -20,6 +21,8 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
     parameter real rm = 0 from [0:inf);
     parameter real cdd = 10p from (0:inf);
     parameter real rdd = 0 from [0:inf);
+    parameter real cdamp = 1f from (0:inf);
+    parameter real rdamp = 1 from (0:inf);
     parameter real cgnd = 1p from (0:inf);
     parameter real rgnd = 0 from [0:inf);
 
@@ -54,6 +57,10 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
     parameter real cms = 0;
     parameter real tau_envelope = 5n from (0:inf);
 
+    // The third-order charge is differentiated through a 1 ps pole (the bench allows for
+    // it at w0): a bare d/dt of vbe's cube into the collector stalled transients.
+    parameter real tau_charge = 1p from (0:inf);
+
     // bias: Ic1, the VCC pin's own current, the reference's load, and the wake
     parameter real ic1 = 3.4m from (0:inf);
     parameter real ivcc = 0 from [0:inf);
@@ -72,6 +79,11 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
     // DC tracking of BASE, EMIT, COLL, so that the fitted conductances carry no DC
     parameter real tau_dc = 1u from (0:inf);
 
+    // Slow state nodes (DC tracking, bias, envelope) are scaled by gstate, so that
+    // their d/dt stays near the circuit's own at the tiny steps of a breakpoint;
+    // at 1 S a 1 us node stalled the transient at its last point.
+    parameter real gstate = 1u from (0:inf);
+
     real vbe, on, vb, ve, vc;
 
     analog begin
@@ -84,6 +96,8 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
         I(cmb, VSSO) <+ V(cmb, VSSO) / max(rm, 1m);
         I(VCC, ddb) <+ cdd * ddt(V(VCC, ddb));
         I(ddb, VSSO) <+ V(ddb, VSSO) / max(rdd, 1m);
+        I(VCC, dmp) <+ cdamp * ddt(V(VCC, dmp));
+        I(dmp, VSSO) <+ V(dmp, VSSO) / rdamp;
         I(VSSO, gsn) <+ cgnd * ddt(V(VSSO, gsn));
         I(gsn, VSS) <+ V(gsn, VSS) / max(rgnd, 1m);
 
@@ -112,9 +126,9 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
         I(COLL, VCC) <+ k_coll_vcc * ddt(V(COLL, VCC));
 
         // DC levels, tracked well below the band
-        I(bdc, VSS) <+ tau_dc * ddt(V(bdc, VSS)) + V(bdc, BASE);
-        I(edc, VSS) <+ tau_dc * ddt(V(edc, VSS)) + V(edc, EMIT);
-        I(cdc, VSS) <+ tau_dc * ddt(V(cdc, VSS)) + V(cdc, COLL);
+        I(bdc, VSS) <+ gstate * (tau_dc * ddt(V(bdc, VSS)) + V(bdc, BASE));
+        I(edc, VSS) <+ gstate * (tau_dc * ddt(V(edc, VSS)) + V(edc, EMIT));
+        I(cdc, VSS) <+ gstate * (tau_dc * ddt(V(cdc, VSS)) + V(cdc, COLL));
         vb = V(BASE, bdc);
         ve = V(EMIT, edc);
         vc = V(COLL, cdc);
@@ -127,13 +141,16 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
 
         // bias after EN, first order
         on = 0.5 * (1 + tanh((V(EN, VSS) - ven) / ven_width));
-        I(bias, VSS) <+ tau * ddt(V(bias, VSS)) + V(bias, VSS) - on;
+        I(bias, VSS) <+ gstate * (tau * ddt(V(bias, VSS)) + V(bias, VSS) - on);
 
         // collector current: Ic1, gm, and the cubic conductance and charge
-        I(envelope, VSS) <+ tau_envelope * ddt(V(envelope, VSS)) + V(envelope, VSS) - vbe * vbe;
+        I(envelope, VSS) <+ gstate * (tau_envelope * ddt(V(envelope, VSS)) + V(envelope, VSS) - vbe * vbe);
         I(lag, VSS) <+ tau_gm * ddt(V(lag, VSS)) + V(lag, VSS) - vbe;
         I(COLL, EMIT) <+ V(bias, VSS) * (ic1 + gm1 * V(lag, VSS) + gm3 * pow(vbe, 3) + gms * vbe * V(envelope, VSS));
-        I(COLL, EMIT) <+ V(bias, VSS) * ddt(cm3 * pow(vbe, 3) + cms * vbe * V(envelope, VSS));
+        I(charge, VSS) <+ tau_charge * ddt(V(charge, VSS)) + V(charge, VSS)
+                          - (cm3 * pow(vbe, 3) + cms * vbe * V(envelope, VSS)) / tau_charge;
+        I(COLL, EMIT) <+ V(bias, VSS) * ((cm3 * pow(vbe, 3) + cms * vbe * V(envelope, VSS)) / tau_charge
+                                         - V(charge, VSS));
 
         // the rest of the core's supply current, and the reference's load
         I(VCC, VSS) <+ ivcc * V(bias, VSS);

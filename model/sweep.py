@@ -4,19 +4,28 @@ import csv
 
 import numpy as np
 
-from meas.raw import find_plot, read_raw
 from meas.twotone import two_tone
 
 from . import bench, fit
 
-TONE_LEVELS_DBM = np.arange(-40.0, 0.1, 2.0)
+TONE_RANGE_DBM = (-40.0, 0.0)
 TWO_TONE_LEVELS_DBM = np.arange(-40.0, -9.9, 5.0)
-TONE_WINDOW = (40e-9, 60e-9)
-TWO_TONE_WINDOW = (100e-9, 200e-9)
 
 
-def label(level):
-    return f"m{-level:g}" if level < 0 else f"p{level:g}"
+def tone_sweep(runner, tone, netlists, side, step):
+    """Gain at rising levels of one tone until it is 1 dB down on the lowest level's."""
+    levels, gains_db, compression, first = [], [], [], None
+    for level in np.arange(TONE_RANGE_DBM[0], TONE_RANGE_DBM[1] + 0.1, step):
+        plot = bench.tone_plot(runner, tone, netlists, f"{side}_tone", level, "compress.raw")
+        gain = bench.gain(plot, *bench.COMPRESSION_WINDOW)
+        first = gain if first is None else first
+        levels.append(level)
+        gains_db.append(20 * np.log10(2 * abs(gain)))
+        compression.append(20 * np.log10(abs(gain / first)))
+        bench.report(f"gain_{side}_{bench.label(level)}_db", gains_db[-1])
+        if compression[-1] <= -1.0:
+            break
+    return levels, gains_db, compression
 
 
 def main():
@@ -25,34 +34,20 @@ def main():
     bench.report_parameters(parameters, found)
 
     rows = []
-    # one tone, rising until the gain is 1 dB down
-    tone = bench.body("benches/model/sweep_tone.sp")
-    levels, compression, first = [], [], None
-    for level in TONE_LEVELS_DBM:
-        folder, _ = runner.run(f"model_tone_{label(level)}", tone, model, ["tone.raw"],
-                               [f".param amp={fit.emf_amplitude(level):.9g}"])
-        plot = find_plot(read_raw(folder / "tone.raw"), ["time", "v(emf)", "v(out)"])
-        gain = bench.gain(plot, *TONE_WINDOW)
-        first = gain if first is None else first
-        levels.append(level)
-        compression.append(20 * np.log10(abs(gain / first)))
-        gain_db = 20 * np.log10(2 * abs(gain))
-        bench.report(f"gain_{label(level)}_db", gain_db)
-        rows.append({"kind": "tone", "pin_dbm": level, "gain_db": gain_db,
-                     "compression_db": compression[-1]})
-        if compression[-1] <= -1.0:
-            break
-    bench.report("p1db_in_dbm", fit.one_db_point(levels, compression))
+    tone = bench.body("benches/model/compress.sp")
+    for side, netlists, step in (("model", model, 2.0), ("transistors", transistors, 4.0)):
+        levels, gains_db, compression = tone_sweep(runner, tone, netlists, side, step)
+        for level, gain_db, change in zip(levels, gains_db, compression):
+            rows.append({"kind": f"tone_{side}", "pin_dbm": level, "gain_db": gain_db,
+                         "compression_db": change})
+        bench.report(f"p1db_{side}_dbm", fit.one_db_point(levels, compression))
 
-    twotone = bench.body("benches/model/sweep_twotone.sp")
+    twotone = bench.body("benches/model/twotone_level.sp")
     for level in TWO_TONE_LEVELS_DBM:
-        folder, _ = runner.run(f"model_twotone_{label(level)}", twotone, model, ["twotone.raw"],
-                               [f".param amp={fit.emf_amplitude(level):.9g}"])
-        plot = find_plot(read_raw(folder / "twotone.raw"), ["time", "v(emf)", "v(out)"])
-        result = two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], 5.80e9, 5.81e9,
-                          *TWO_TONE_WINDOW)
-        bench.report(f"pim3_{label(level)}_dbm", result["pim3_dbm"])
-        bench.report(f"iip3_{label(level)}_dbm", result["iip3_dbm"])
+        plot = bench.tone_plot(runner, twotone, model, "model_twotone", level, "twotone.raw")
+        result = two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], **bench.TWO_TONE)
+        bench.report(f"pim3_{bench.label(level)}_dbm", result["pim3_dbm"])
+        bench.report(f"iip3_{bench.label(level)}_dbm", result["iip3_dbm"])
         rows.append({"kind": "twotone", "pin_dbm": result["pin_dbm"], "pout_dbm": result["pout_dbm"],
                      "pim3_dbm": result["pim3_dbm"], "iip3_dbm": result["iip3_dbm"]})
 

@@ -222,3 +222,24 @@ def test_fixture_coils_match_the_macro():
     macro = coil_lines("ip/lna.spice")
     assert len(macro) == 3
     assert coil_lines("benches/model/fixture.sp") == macro
+
+
+def test_damped_decoupling_read_back():
+    omegas = 2 * np.pi * np.array([1e9, 5.8e9])
+    plain, damped, resistance = 9.6e-12, 21.6e-12, 1.7
+    y = 1j * omegas * plain + 1j * omegas * damped / (1 + 1j * omegas * resistance * damped)
+    taus = np.geomspace(1e-13, 1e-9, 2000)
+    got = fit.damped_decoupling(omegas, y, taus)
+    assert got == pytest.approx((plain, damped, resistance), rel=0.01)
+    with pytest.raises(ValueError):
+        fit.damped_decoupling(omegas[:1], y[:1], taus)
+    with pytest.raises(ValueError):
+        fit.damped_decoupling(omegas, np.array([np.nan, 1j]), taus)
+
+
+def test_through_pole_gives_the_target_at_omega():
+    g, c, tau = 0.3, 2e-12, 1e-12
+    g_pole, c_pole = fit.through_pole(g, c, OMEGA, tau)
+    effective = g_pole + c_pole * 1j * OMEGA / (1 + 1j * OMEGA * tau)
+    assert effective == pytest.approx(g + 1j * OMEGA * c, rel=1e-12)
+    assert fit.through_pole(g, c, OMEGA, 0.0) == pytest.approx((g, c))

@@ -75,39 +75,39 @@ print ic1_ma ivcc_ma v_iref_v v_lbin_v
 * one AC run for each port driven alone (alter takes no variable in its @ name)
 set appendwrite
 alter @vprfin[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vprfin[acmag] = 0
 alter @vplbin[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vplbin[acmag] = 0
 alter @vpbase[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vpbase[acmag] = 0
 alter @vpemit[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vpemit[acmag] = 0
 alter @vpcoll[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vpcoll[acmag] = 0
 alter @vptap[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vptap[acmag] = 0
 alter @vprfout[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vprfout[acmag] = 0
 alter @vpvcc[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vpvcc[acmag] = 0
 alter @vpvsso[acmag] = 1
-ac lin 1 5.8e9 5.8e9
+ac lin 3 1e9 5.8e9
 write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
 alter @vpvsso[acmag] = 0
 

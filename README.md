@@ -74,7 +74,7 @@ The datasheet for a designer who integrates the macro is doc/datasheet.md: pins,
 
 ## Model
 
-model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT and COLL with their correlation; a fast and a slow third-order term from one single-tone compression transient; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4.8 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH.
+model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT and COLL with their correlation; a fast and a slow third-order term from single-tone transients stepped on at -40, -30 and -20 dBm; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4.8 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH.
 
 ## Ports
 

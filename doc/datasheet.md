@@ -120,9 +120,18 @@ These four come from the sparam, noise_band, stab and wake benches at tt on the 
 
 ## Linearity
 
-LINEARITY_TEXT
+| Figure | tt | slow_hot | Unit | Source |
+|---|---|---|---|---|
+| IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.2 | -0.8 | dBm | extracted (bench twotone) |
+| IIP3, same, from the model | +2.4 | -0.6 | dBm | model (bench model) |
+| IIP3 from the model, tones from -40 to -15 dBm a tone | +2.3 to +2.6 | -0.6 to -2.6 | dBm | model (`make linearity`) |
+| IIP3 from the model at -10 dBm a tone | +3.1 | no figure | dBm | model (`make linearity`) |
+| Input 1 dB compression point | -7.7 | -8.2 | dBm | extracted (`make linearity`) |
+| Input 1 dB compression point, from the model | -1.7 | -11.0 | dBm | model (`make linearity`) |
 
-![Compression and two-tone products from the model](linearity_tt.png)
+slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.35 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping and its 1 dB point is 6 dB off at tt and 3 dB off at slow_hot. Use the extracted core's 1 dB point. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
+
+![Compression on the extracted core and the model, and two-tone products from the model, at tt](linearity_tt.png)
 
 The IIP3 depends on the tones' spacing, because VCAS carries the square of the signal back to Q1 with a time constant of about 4.8 ns. Two-tone runs at tt on the extracted core from the operating point gave +2.2 dBm with tones 10 MHz apart, -0.7 dBm 40 MHz apart and -1.3 dBm 100 MHz apart. These were scratch runs made while the model was fitted (doc/notes/model-memory.md) and are not recorded by a make target. The specification's figure is at a 10 MHz spacing.
 
@@ -142,9 +151,9 @@ Le's DC resistance sets Ic1 because Qref's emitter resistor copies 36 times Le's
 
 model/lna_core.va is a Verilog-A model of lna_core, compiled with OpenVAF, with the core's ports. It stands between the same coils and pads as the drawn core, and its parameters are fitted at each corner by the model bench (`python3 -m model.bench`, run by `signoff run signoff/lna.toml` as the bench model) from the extracted core at that corner:
 
-- the small-signal admittances of the core's nine RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex (C_T), the tank capacitor, the DC blocks and the decoupling are named elements;
+- the small-signal admittances of the core's nine RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex (C_T), the tank capacitor and the DC blocks are named elements, and Cdd with its damping branch fitted from 1 to 5.8 GHz;
 - the short-circuit noise currents of BASE, EMIT and COLL with their correlation, and LBIN's own noise, from .noise at 5.8 GHz;
-- a fast and a slow third-order term, each a cubic conductance and a cubic charge, and the slow term's time constant, from one single-tone compression transient stepped on at -40, -30 and -20 dBm;
+- a fast and a slow third-order term, each a cubic conductance and a cubic charge, and the slow term's time constant, from single-tone transients stepped on at -40, -30 and -20 dBm, each level referred to the lowest;
 - Ic1, the core's own supply current and the reference's load from the operating point, and the bias time constant from the wake transient.
 
 Its agreement with the extracted core, from `signoff run signoff/lna.toml` (bench model):
