@@ -29,7 +29,7 @@ Findings
      - An IIP3 of -6 dBm needs X_CT near 40 ohm, where NF reaches 3.5 dB at slow_hot.
      - serious
      - Q1 is 4 x npn13G2 Nx=9 at 3.4 mA. Cex is a 15.4 um square MIM (about 358 fF) against Cin near 190 fF, which puts X_CT near 50 ohm for the -9 dBm budget.
-     - twotone at every corner, rows iip3_transistor and im3_slope (also ``make iip3-transistor``). IIP3 on the transistors is +2.2 dBm at tt and -0.8 dBm at worst (slow_hot), with the third-order slope between 2.9 and 3.0. The model's IIP3 (row iip3) is -0.6 dBm at worst.
+     - twotone at every corner, rows iip3_transistor and im3_slope (also ``make iip3-transistor``). IIP3 on the transistors is +2.2 dBm at tt and -0.9 dBm at worst (slow_hot), with the third-order slope between 2.9 and 3.0. The model's IIP3 (row iip3) is -0.6 dBm at worst.
    * - R4
      - With a plain mirror, Ic1 moves from -21 % to +15 % of tt as beta changes over the corners.
      - serious
@@ -139,7 +139,7 @@ A second reading of the plan found two more cases. Nothing was simulated to find
      - Second-order products fed back through Le, its resistance and the base feed make the third-order term complex, so a model fitted to gain compression alone reads IIP3 about 3 dB high at tt and can miss it entirely near slow_hot.
      - serious
      - The model fits gain and phase of the fundamental from single-tone runs at three levels, each as a cubic conductance and a cubic charge, in a fast part and a slow part that follows the envelope through VCAS's time constant (R34).
-     - Row iip3_model, the model's two-tone IIP3 against the transistors' at every corner (within 0.35 dB).
+     - Row iip3_model, the model's two-tone IIP3 against the transistors' at every corner (within 0.4 dB).
    * - S2
      - The plan let the collector load sit below the conjugate value, so an S22 near -4.3 dB could ship unnoticed.
      - serious

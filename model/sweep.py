@@ -33,29 +33,37 @@ def main():
     parameters, found = bench.fit_model(runner, transistors, model, card, blocks)
     bench.report_parameters(parameters, found)
 
-    rows = []
+    rows, failures = [], []
     tone = bench.body("benches/model/compress.sp")
-    for side, netlists, step in (("model", model, 2.0), ("transistors", transistors, 4.0)):
-        levels, gains_db, compression = tone_sweep(runner, tone, netlists, side, step)
-        for level, gain_db, change in zip(levels, gains_db, compression):
-            rows.append({"kind": f"tone_{side}", "pin_dbm": level, "gain_db": gain_db,
-                         "compression_db": change})
-        bench.report(f"p1db_{side}_dbm", fit.one_db_point(levels, compression))
+    for side, netlists, step in (("transistors", transistors, 4.0), ("model", model, 2.0)):
+        try:
+            levels, gains_db, compression = tone_sweep(runner, tone, netlists, side, step)
+            for level, gain_db, change in zip(levels, gains_db, compression):
+                rows.append({"kind": f"tone_{side}", "pin_dbm": level, "gain_db": gain_db,
+                             "compression_db": change})
+            bench.report(f"p1db_{side}_dbm", fit.one_db_point(levels, compression))
+        except (bench.BenchError, ValueError) as error:
+            failures.append(f"{side}, one tone: {error}")
 
     twotone = bench.body("benches/model/twotone_level.sp")
-    for level in TWO_TONE_LEVELS_DBM:
-        plot = bench.tone_plot(runner, twotone, model, "model_twotone", level, "twotone.raw")
-        result = two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], **bench.TWO_TONE)
-        bench.report(f"pim3_{bench.label(level)}_dbm", result["pim3_dbm"])
-        bench.report(f"iip3_{bench.label(level)}_dbm", result["iip3_dbm"])
-        rows.append({"kind": "twotone", "pin_dbm": result["pin_dbm"], "pout_dbm": result["pout_dbm"],
-                     "pim3_dbm": result["pim3_dbm"], "iip3_dbm": result["iip3_dbm"]})
+    try:
+        for level in TWO_TONE_LEVELS_DBM:
+            plot = bench.tone_plot(runner, twotone, model, "model_twotone", level, "twotone.raw")
+            result = two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], **bench.TWO_TONE)
+            bench.report(f"pim3_{bench.label(level)}_dbm", result["pim3_dbm"])
+            bench.report(f"iip3_{bench.label(level)}_dbm", result["iip3_dbm"])
+            rows.append({"kind": "twotone", "pin_dbm": result["pin_dbm"], "pout_dbm": result["pout_dbm"],
+                         "pim3_dbm": result["pim3_dbm"], "iip3_dbm": result["iip3_dbm"]})
+    except (bench.BenchError, ValueError) as error:
+        failures.append(f"model, two tones: {error}")
 
     with open(runner.folder / "linearity.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, ["kind", "pin_dbm", "gain_db", "compression_db", "pout_dbm",
                                          "pim3_dbm", "iip3_dbm"])
         writer.writeheader()
         writer.writerows(rows)
+    if failures:
+        raise bench.BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

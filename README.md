@@ -42,10 +42,10 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 | Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.25 V | 1.29 V | slow_cold |
 | S21 over 10 mismatch seeds | at least 11 dB | | 13.62 dB | tt |
 | Active power over 10 mismatch seeds | at most 10 mW | | 8.19 mW | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +2.2 dBm | -0.8 dBm | slow_hot |
+| IIP3 on the transistors (own row) | at least -12 dBm | +2.2 dBm | -0.9 dBm | slow_hot |
 | IIP3 (model) | at least -12 dBm | +2.4 dBm | -0.6 dBm | slow_hot |
-| Model S21 against transistors | within 0.5 dB | 0.003 dB | 0.003 dB | fast_cold |
-| Model IIP3 against transistors (own row) | within 1.5 dB | +0.15 dB | +0.33 dB | slow_cold |
+| Model S21 against transistors | within 0.5 dB | 0.004 dB | 0.004 dB | slow_cold |
+| Model IIP3 against transistors (own row) | within 1.5 dB | +0.18 dB | +0.38 dB | slow_cold |
 | Noise figure, stretch | at most 2.8 dB | 1.70 dB | | |
 | Wake-up, stretch | at most 300 ns | 64 ns | | |
 

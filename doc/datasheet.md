@@ -91,7 +91,7 @@ The slow EN edge is the one case that fails. With the reference already on, a 1 
 | S11, worst from 5.725 to 5.850 GHz | at most -9 | -24.2 | -31.3 | -17.1 | -15.6 | -19.4 | dB |
 | S22, worst from 5.725 to 5.850 GHz | at most -10 | -19.9 | -11.6 | -11.2 | -10.8 | -10.9 | dB |
 | Transient gain, -40 dBm tone after wake-up | at least 11 | 14.06 | 13.63 | 11.81 | 15.28 | 13.87 | dB |
-| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +2.2 | +0.0 | -0.8 | +0.0 | -0.0 | dBm |
+| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +2.2 | +0.0 | -0.9 | +0.0 | -0.0 | dBm |
 | IIP3, same tones, model | at least -12 | +2.4 | +0.4 | -0.6 | +0.3 | +0.2 | dBm |
 | Rollett K, least from 0.5 to 20 GHz | above 1 | 2.69 | 2.98 | 4.16 | 1.72 | 2.44 | |
 | abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.950 | 0.946 | 0.945 | 0.953 | 0.954 | |
@@ -122,14 +122,14 @@ These four come from the sparam, noise_band, stab and wake benches at tt on the 
 
 | Figure | tt | slow_hot | Unit | Source |
 |---|---|---|---|---|
-| IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.2 | -0.8 | dBm | extracted (bench twotone) |
+| IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.2 | -0.9 | dBm | extracted (bench twotone) |
 | IIP3, same, from the model | +2.4 | -0.6 | dBm | model (bench model) |
 | IIP3 from the model, tones from -40 to -15 dBm a tone | +2.3 to +2.6 | -0.6 to -2.6 | dBm | model (`make linearity`) |
 | IIP3 from the model at -10 dBm a tone | +3.1 | no figure | dBm | model (`make linearity`) |
 | Input 1 dB compression point | -7.7 | -8.2 | dBm | extracted (`make linearity`) |
 | Input 1 dB compression point, from the model | -1.7 | -11.0 | dBm | model (`make linearity`) |
 
-slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.35 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping and its 1 dB point is 6 dB off at tt and 3 dB off at slow_hot. Use the extracted core's 1 dB point. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
+slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping and its 1 dB point is 6 dB off at tt and 3 dB off at slow_hot. Use the extracted core's 1 dB point. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
 
 ![Compression on the extracted core and the model, and two-tone products from the model, at tt](linearity_tt.png)
 
@@ -160,8 +160,8 @@ Its agreement with the extracted core, from `signoff run signoff/lna.toml` (benc
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.003 | 0.002 | 0.001 | 0.003 | 0.001 | dB |
-| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.15 | +0.33 | +0.21 | +0.22 | +0.17 | dB |
+| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.004 | 0.004 | 0.001 | 0.002 | 0.001 | dB |
+| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.18 | +0.38 | +0.25 | +0.22 | +0.21 | dB |
 | Noise figure, model | 1.74 | 1.67 | 2.51 | 1.25 | 1.86 | dB |
 | Noise figure, transistors | 1.70 | 1.63 | 2.46 | 1.23 | 1.84 | dB |
 | Ic1 within 2 % after EN, model | 65.5 | 75.5 | 67.3 | 61.2 | 55.9 | ns |

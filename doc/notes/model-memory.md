@@ -12,4 +12,4 @@ Two measurement faults showed up on the way. Newton stops within vntol (1 uV) of
 
 ## Fix
 
-The compression run steps the tone on within 0.5 ns, and the model bench reads the third-order term in short windows after the step as well as in the steady state. A fast term and a slow term with one time constant are fitted to those windows, and the model carries the slow term as vbe times vbe's squared envelope, low-passed with that time constant. Both terms are a conductance and a charge. The compression and two-tone decks set vntol to 10 nV (0.1 nV stalled the model's transient at the reference's turn-on at slow_cold with one fault planted), and meas/tone.py drops a point closer than a thousandth of the typical step to the one before it. With these the model's two-tone IIP3 lies within 0.35 dB of the transistors' at every corner, and its compression within 3 %. Each level and each tone pair is a run of its own, because the model's transient stalled at its first step after alterparam and reset (slow_cold, with the fault q1_instance_short planted). The model's decoupling was at first one series R and C fitted at 5.8 GHz, which left the 1 nH VCC bond ringing near 1.5 GHz with a Q of about 13, and the model's wake stalled at the reference's turn-on at slow_hot and fast_hot. Cdd and its damping branch are now fitted as two branches from admittances at 1, 3.4 and 5.8 GHz (about 11 pF beside 24 pF with 12 ohm at slow_hot), as drawn. The gm's phase is also taken from one pole instead of a charge term, which grows without bound at high frequency and stalled the model's transient at the EN edge at tt and fast_cold. For the same reason the third-order charge reaches the collector through a 1 ps pole, allowed for at 5.8 GHz when its coefficient is set. Last, the model's slow state nodes (the DC tracking of BASE, EMIT and COLL, the bias and the envelope) had a conductance of 1 S, so their d/dt at the attosecond steps that ngspice takes at a breakpoint dwarfed every other entry, and runs stalled at their last point at tt and slow_cold. They are now scaled to 1 uS, which changes no equation.
+The compression run steps the tone on within 0.5 ns, and the model bench reads the third-order term in short windows after the step as well as in the steady state. A fast term and a slow term with one time constant are fitted to those windows, and the model carries the slow term as vbe times vbe's squared envelope, low-passed with that time constant. Both terms are a conductance and a charge. The compression and two-tone decks set vntol to 10 nV (0.1 nV stalled the model's transient at the reference's turn-on at slow_cold with one fault planted), and meas/tone.py drops a point closer than a thousandth of the typical step to the one before it. With these the model's two-tone IIP3 lies within 0.4 dB of the transistors' at every corner, and its compression within 3 %. Each level and each tone pair is a run of its own, because the model's transient stalled at its first step after alterparam and reset (slow_cold, with the fault q1_instance_short planted). The model's decoupling was at first one series R and C fitted at 5.8 GHz, which left the 1 nH VCC bond ringing near 1.5 GHz with a Q of about 13, and the model's wake stalled at the reference's turn-on at slow_hot and fast_hot. Cdd and its damping branch are now fitted as two branches from admittances at 1, 3.4 and 5.8 GHz (about 11 pF beside 24 pF with 12 ohm at slow_hot), as drawn. The gm's phase is also taken from one pole instead of a charge term, which grows without bound at high frequency and stalled the model's transient at the EN edge at tt and fast_cold. For the same reason the third-order charge reaches the collector through a 1 ps pole, allowed for at 5.8 GHz when its coefficient is set. Last, the model's slow state nodes (the DC tracking of BASE, EMIT and COLL, the bias and the envelope) had a conductance of 1 S, so their d/dt at the attosecond steps that ngspice takes at a breakpoint dwarfed every other entry, and runs stalled at their last point at tt and slow_cold. They are now scaled to 1 uS, which changes no equation.
