@@ -125,11 +125,11 @@ These four come from the sparam, noise_band, stab and wake benches at tt on the 
 | IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.2 | -0.9 | dBm | extracted (bench twotone) |
 | IIP3, same, from the model | +2.4 | -0.6 | dBm | model (bench model) |
 | IIP3 from the model, tones from -40 to -15 dBm a tone | +2.3 to +2.6 | -0.6 to -2.6 | dBm | model (`make linearity`) |
-| IIP3 from the model at -10 dBm a tone | +3.1 | no figure | dBm | model (`make linearity`) |
+| IIP3 from the model at -10 dBm a tone | +3.1 | none, the run stalls | dBm | model (`make linearity`) |
 | Input 1 dB compression point | -7.7 | -8.2 | dBm | extracted (`make linearity`) |
-| Input 1 dB compression point, from the model | -1.7 | -11.0 | dBm | model (`make linearity`) |
+| Input 1 dB compression point, from the model | none (0.89 dB down at -2 dBm) | -11.1 | dBm | model (`make linearity`) |
 
-slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping and its 1 dB point is 6 dB off at tt and 3 dB off at slow_hot. Use the extracted core's 1 dB point. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
+slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain is only 0.89 dB down at -2 dBm and jumps by 6 dB at 0 dBm, where the model has left its range, and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
 
 ![Compression on the extracted core and the model, and two-tone products from the model, at tt](linearity_tt.png)
 
@@ -175,7 +175,7 @@ Its agreement with the extracted core, from `signoff run signoff/lna.toml` (benc
 
 The model's noise figure runs 0.02 to 0.04 dB high, because the noise of the decoupling's and the snubber's resistors is not among its sources, and its wake-up 1.5 to 2.5 ns slow, because one time constant stands in for a delay followed by a rise. The model card for a corner is written by the bench to build/signoff/lna/spec/model/CORNER/lna_core_model.spice, and the deck that uses it includes that card and model/lna_core.va compiled with `openvaf`.
 
-The model carries its linear part exactly at 5.8 GHz only. Away from the band its admittances are those of fixed conductances and capacitances, so it is not a model for stability or out-of-band work. Its noise is white, with the correlation fitted at 5.8 GHz. The bias follows EN with one time constant and does not model the power-down state or the out-of-sequence cases.
+The model carries its linear part exactly at 5.8 GHz only. Away from the band its admittances are those of fixed conductances and capacitances, so it is not a model for stability or out-of-band work. Its noise is white, with the correlation fitted at 5.8 GHz. The bias follows EN with one time constant and does not model the power-down state or the out-of-sequence cases. Above about -10 dBm of input the model leaves its range (see Linearity), so it is a model for the small-signal gain, noise and third-order products, not for blocking or saturation.
 
 ## What the chip provides
 
