@@ -49,7 +49,7 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 | Noise figure, stretch | at most 2.8 dB | 1.70 dB | | |
 | Wake-up, stretch | at most 300 ns | 64 ns | | |
 
-Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 3.00 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 2.99 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 
