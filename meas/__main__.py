@@ -9,7 +9,7 @@ import numpy as np
 from .noise import noise_density_v2, noise_figure_db, noise_figure_from_input_db
 from .raw import find_plot, read_raw
 from .sequence import largest_while_conducting, last_rising_edge, settle_times, sleep_current
-from .settle import crossing_time, final_value, relative_band, settle_time
+from .settle import enable_edge, settle_after
 from .stability import stability
 from .tone import tone_amplitude, transducer_gain_db
 from .twotone import two_tone
@@ -64,22 +64,6 @@ def run_noise(args):
         raise ValueError(f"NF from onoise and gain ({nf:.4f} dB) disagrees with NF from inoise "
                          f"({nf_input:.4f} dB): .noise must name the EMF source and {args.out}")
     report("nf_db", nf)
-
-
-def enable_edge(time, enable, final_window):
-    enable_final = final_value(time, enable, final_window)
-    if not enable_final > 0:
-        raise ValueError(f"the enable ends at {enable_final:g}, it never rises")
-    start = crossing_time(time, enable, enable_final / 2, rising=True)
-    if time[-1] - final_window < start:
-        raise ValueError("the final window begins before the enable edge")
-    return start
-
-
-def settle_after(time, signal, start, band_rel, band_abs, final_window):
-    final = final_value(time, signal, final_window)
-    band = relative_band(band_rel, final) if band_rel is not None else band_abs
-    return settle_time(time, signal, start, band, final=final)
 
 
 def run_settle(args):

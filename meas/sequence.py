@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .settle import _mean_over, _waveform, crossing_time, final_value, relative_band, settle_time
+from .settle import _mean_over, _waveform, crossing_time, final_value, settle_after
 
 CURRENT_BAND_REL = 0.02
 VCAS_BAND_ABS = 0.01
@@ -33,11 +33,8 @@ def last_rising_edge(t, y, final_window=0.5e-6):
 
 def settle_times(t, current, vcas, start, final_window=0.5e-6):
     """Seconds from start until the current is within 2 % and VCAS within 10 mV of their finals."""
-    current_final = final_value(t, current, final_window)
-    current_time = settle_time(t, current, start, relative_band(CURRENT_BAND_REL, current_final),
-                               final=current_final)
-    vcas_time = settle_time(t, vcas, start, VCAS_BAND_ABS, final=final_value(t, vcas, final_window))
-    return current_time, vcas_time
+    return (settle_after(t, current, start, CURRENT_BAND_REL, None, final_window),
+            settle_after(t, vcas, start, None, VCAS_BAND_ABS, final_window))
 
 
 def largest_while_conducting(t, vce, current, final_window=0.5e-6):

@@ -119,3 +119,21 @@ def crossing_time(t, y, level, rising=True, after=None):
             return float(when)
     edge = "rising" if rising else "falling"
     raise ValueError(f"no {edge} crossing of {level:g} after {after:g} s")
+
+
+def enable_edge(time, enable, final_window=0.5e-6):
+    """The time EN first rises through half of its final value."""
+    enable_final = final_value(time, enable, final_window)
+    if not enable_final > 0:
+        raise ValueError(f"the enable ends at {enable_final:g}, it never rises")
+    start = crossing_time(time, enable, enable_final / 2, rising=True)
+    if time[-1] - final_window < start:
+        raise ValueError("the final window begins before the enable edge")
+    return start
+
+
+def settle_after(time, signal, start, band_rel, band_abs, final_window=0.5e-6):
+    """settle_time about the mean over the final window, with a relative or an absolute band."""
+    final = final_value(time, signal, final_window)
+    band = relative_band(band_rel, final) if band_rel is not None else band_abs
+    return settle_time(time, signal, start, band, final=final)

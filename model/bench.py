@@ -10,7 +10,7 @@ import numpy as np
 
 from meas.noise import noise_density_v2, noise_figure_db
 from meas.raw import find_plot, read_raw
-from meas.settle import crossing_time, settle_time
+from meas.settle import enable_edge, settle_after
 from meas.tone import tone_phasor
 from meas.twotone import two_tone
 
@@ -255,19 +255,16 @@ def noise_figure(runner, netlists, name):
     plots = read_raw(folder / "noise.raw")
     spectra = find_plot(plots, ["frequency", "onoise_spectrum"], name_contains="noise spectral density")
     sweep = find_plot(plots, ["frequency", "v(out)", "v(emf)"], name_contains="ac analysis")
-    gain = sweep["v(out)"][0] / sweep["v(emf)"][0]
-    return noise_figure_db(noise_density_v2(spectra, "onoise_spectrum")[0], gain, 50.0, 290.0)
+    transfer = sweep["v(out)"][0] / sweep["v(emf)"][0]
+    return noise_figure_db(noise_density_v2(spectra, "onoise_spectrum")[0], transfer, 50.0, 290.0)
 
 
 def wake_settle(runner, netlists, name):
     folder, _ = runner.run(name, body("benches/model/wake.sp"), netlists, ["wake.raw"])
     plot = find_plot(read_raw(folder / "wake.raw"), ["time", "v(en)", "i(l.xdut.xle.l1)"])
-    t = plot["time"]
-    enable = plot["v(en)"]
-    edge = crossing_time(t, enable, 0.5 * float(np.max(enable)), rising=True)
-    current = plot["i(l.xdut.xle.l1)"]
-    final = float(np.mean(current[t > t[-1] - 0.5e-6]))
-    return settle_time(t, current, edge, 0.02 * abs(final)), final
+    time = plot["time"]
+    start = enable_edge(time, plot["v(en)"])
+    return settle_after(time, plot["i(l.xdut.xle.l1)"], start, 0.02, None)
 
 
 def two_tone_iip3(runner, netlists, name):
@@ -395,7 +392,7 @@ def fit_model(runner, transistors, model, card, blocks):
     y = ys[5.8e9]
     found.update(y=y, noise=noise)
     found["cex"] = cex_capacitance(runner, cex_line(blocks["lna_core"]), [])
-    found["settle"], _ = wake_settle(runner, transistors, "transistors_wake")
+    found["settle"] = wake_settle(runner, transistors, "transistors_wake")
     amplitudes, gains, step_times, step_kappas = compression_gains(runner, transistors,
                                                                   "transistors_compress")
     found["gains"] = gains
@@ -458,7 +455,7 @@ def main():
     nf_model = noise_figure(runner, model, "model_noise")
     model_amplitudes, model_gains, _, _ = compression_gains(runner, model, "model_compress")
     kappa_model, _, _ = fit.compression(model_amplitudes, model_gains)
-    settle_model, _ = wake_settle(runner, model, "model_wake")
+    settle_model = wake_settle(runner, model, "model_wake")
     iip3_model, slope_model = two_tone_iip3(runner, model, "model_twotone")
 
     # figures
