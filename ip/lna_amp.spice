@@ -2,11 +2,20 @@
 
 .subckt lna_amp BASE EMIT COLL VCAS MID VSS
 
-* Q1, 4 x Nx=9: 36 unit emitters against Qref's one, so 3.4 mA from 100 uA
-XQ1A MID BASE EMIT VSS npn13G2 Nx=9
-XQ1B MID BASE EMIT VSS npn13G2 Nx=9
-XQ1C MID BASE EMIT VSS npn13G2 Nx=9
-XQ1D MID BASE EMIT VSS npn13G2 Nx=9
+* Q1, 12 x Nx=3: 36 unit emitters against Qref's eight, so 3.4 mA from 8 x 100 uA.
+* Twelve instances average the kit's per-instance area factor to 2.9 %.
+XQ1A MID BASE EMIT VSS npn13G2 Nx=3
+XQ1B MID BASE EMIT VSS npn13G2 Nx=3
+XQ1C MID BASE EMIT VSS npn13G2 Nx=3
+XQ1D MID BASE EMIT VSS npn13G2 Nx=3
+XQ1E MID BASE EMIT VSS npn13G2 Nx=3
+XQ1F MID BASE EMIT VSS npn13G2 Nx=3
+XQ1G MID BASE EMIT VSS npn13G2 Nx=3
+XQ1H MID BASE EMIT VSS npn13G2 Nx=3
+XQ1I MID BASE EMIT VSS npn13G2 Nx=3
+XQ1J MID BASE EMIT VSS npn13G2 Nx=3
+XQ1K MID BASE EMIT VSS npn13G2 Nx=3
+XQ1L MID BASE EMIT VSS npn13G2 Nx=3
 
 * Cex: C_T = Cin + Cex near 550 fF puts X_CT near 50 ohm at 5.8 GHz.
 * Cin of Q1 is about 190 fF at 3.4 mA, so K = Cin/C_T is near 0.35.

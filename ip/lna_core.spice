@@ -2,7 +2,7 @@
 
 .subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF
 XAMP BASE EMIT COLL VCAS MID VSS lna_amp
-XBIAS IREF LBIN ENB VSS lna_bias
+XBIAS IREF LBIN EN ENB VCC VSS lna_bias
 XCBIAS VCC VCAS ENB VSS lna_cbias
 XEN EN ENB VCC VSS lna_enable
 
