@@ -1,4 +1,4 @@
-* twotone: third-order intermodulation of the LNA on the transistors, tones at 5.80 and 5.81 GHz
+* twotone: third-order intermodulation of the LNA on the transistors, tones at 5.80 GHz and f2 (5.81 GHz)
 .include ip/lna_core.spice
 .include ip/lna.spice
 .include benches/rig.spice
@@ -15,8 +15,8 @@ VIREF IREFM IREF 0
 
 * Each tone is -35 dBm available from 50 ohm (11.25 mV of EMF), then 6 dB more for the
 * slope of the third-order product. The tones ramp on from 0.4 us, once Ic1 has settled.
-.param amp=11.247m
-BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, max(0, (time - 0.4u)/50n))
+.param amp=11.247m f2=5.81e9
+BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin({6.2831853*f2}*time))*min(1, max(0, (time - 0.4u)/50n))
 RSRC EMF IN 50
 RLOAD OUT 0 50
 XPADI IN VSS rig_pad
