@@ -2,7 +2,7 @@
 
 ## What failed
 
-The lumped coils gained the aluminium's temperature coefficient, 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect part. The first version put tc1 and tc2 on RSKIN only. At 85 C a 6 % higher RSKIN gave the coil slightly less loss at 5.8 GHz, not more (read on one coil in a two-line ngspice deck).
+The lumped coils gained the aluminium's temperature coefficient, 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect part. The first version put tc1 and tc2 on RSKIN only. An ngspice deck of Lb alone, with rdc set to 0 so that only the skin-effect part is left, read its loss at 5.8 GHz as 6.312 ohm at 27 C and 6.284 ohm at 85 C, so a 10 % higher RSKIN made the coil slightly better at 85 C.
 
 ## Cause
 
