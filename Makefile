@@ -124,3 +124,10 @@ linearity: layout
 	done; cat doc/runs/model_linearity.txt; \
 	$(PYTHON) doc/linearity.py build/$@/spec/model_sweep/tt/linearity.csv doc/linearity_tt.png "tt (27 C, 1.8 V)" || status=1; \
 	exit $$status
+
+# Ic1 and S21 over 30 seeds at tt with one kit device's mismatch drawn at a time, each on a
+# copy of the schematic under build/mismatch-shares, beside the extracted core with every device
+.PHONY: mismatch-shares
+
+mismatch-shares: layout
+	$(PYTHON) benches/mismatch_share.py --jobs $(JOBS) --out doc/runs/mismatch_shares.txt
