@@ -68,7 +68,7 @@ make sim
 
 `make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
 
-Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (five out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm) `make linearity` (the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot) and `make mismatch-shares` (Ic1 and S21 over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn). All but the last take their configuration from benches/records.toml, which adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (five out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot) and `make mismatch-shares` (Ic1 and S21 over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn). All but the last take their configuration from benches/records.toml, which adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
 
 The datasheet for a designer who integrates the macro is doc/datasheet.md: pins, operating and package limits, the power-down and wake-up sequence with the out-of-sequence cases, the electrical table, the curves, the sensitivities and the behavioural model.
 
