@@ -130,3 +130,10 @@ model-linearity: layout
 
 iip3-spacing: layout
 	$(call record,iip3_spacing.txt,two tones of -35 and -29 dBm at 5.80 GHz and 5.81$(comma) 5.84 or 5.90 GHz at tt and slow_hot,benches/records.toml,twotone_spacing --corner tt$(comma)slow_hot --at f2=5.81e9$(comma)5.84e9$(comma)5.90e9)
+
+# Ic1 and S21 over 30 seeds at tt with one kit device's mismatch drawn at a time, each on a
+# copy of the schematic under build/mismatch-shares, beside the extracted core with every device
+.PHONY: mismatch-shares
+
+mismatch-shares: layout
+	$(PYTHON) benches/mismatch_share.py --jobs $(JOBS) --out doc/runs/mismatch_shares.txt
