@@ -2,7 +2,7 @@
 
 coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band (5.725 to 5.850 GHz) on IHP SG13G2, for a receiver that sleeps between bursts. It runs from 1.71 to 1.89 V over -20 to 85 C, wakes from EN in well under a microsecond and draws next to nothing asleep.
 
-The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror from a 100 uA reference through an rppd feed resistor, the cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn both off.
+The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror through an rppd feed resistor. The kit draws one mismatch factor for each npn13G2 instance, so Q1 is twelve instances and Qref eight, and two sg13_hv mirrors turn the 100 uA reference round and multiply it by 7.75 to feed them. The cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn everything off.
 
 The IP has two grounds. VSS returns the input stage (Le, the bias blocks and every substrate tie) and VSSO returns the output tank and the supply decoupling, each on bonds of its own, so that the tank's current stays off the bond that closes Q1's input loop. A small snubber (Rgnd with Cgnd) across the two damps their resonance with the bonds near 20 GHz and keeps them apart at DC.
 
@@ -13,10 +13,11 @@ The IP has two grounds. VSS returns the input stage (Le, the bias blocks and eve
   pad  80f           │                   │      │ b          ║ L1            80f  pad
                    Rfeed                Cex     Q1 c── MID ──e Q2 c── COLL ── Cm ── Rcm ── VSSO
                      │                   │      │ e            │ b
- IREF ────────────── NREF               EMIT ───┘             VCAS <── lna_cbias: S3, Rtop, Rbot, Ccas
-          lna_bias: Qref (base via N Rfeed), ║ Le
-          Cref and S2 to VSS on NREF        VSS ── Rgnd ── Cgnd ── VSSO
- EN ── lna_enable ── ENB ──> S2, S3                          Cdd with its damping from VCC to VSSO
+ VCC ─ MP1:MP2 ───── NREF               EMIT ───┘             VCAS <── lna_cbias: S3, Rtop, Rbot, Ccas
+        │ PG          8 x Qref, Rb,          ║ Le
+ IREF ─ MN1:MN2      Cref, S5 to VSS        VSS ── Rgnd ── Cgnd ── VSSO
+        S2 on IREF, S4 on PG
+ EN ── lna_enable ── ENB ──> S2, S3, S5 (EN to S4)         Cdd with its damping from VCC to VSSO
 ```
 
 Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device in the drawn core, lna_core.
