@@ -55,7 +55,7 @@ Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The tr
 
 ![The drawn core](doc/lna_core_layout.png)
 
-The core is about 317 by 147 um. The transistors sit on the left, with Q1's four devices in one column around Qref and Q2's two devices in the next, Cex against Q1's base and emitter straps and Ccas over Q2. The output capacitor Cm, its damping resistor and the Cdd array share one Metal5 VSSO plate along the bottom, beside the COLL and VCC pins, and Cdamp sits to the right. Every port is a TopMetal2 pin, and VCAS and MID carry labels for the benches' probes. The picture is made by `make layout-png` from the GDS, which is built by `make layout` and never committed. `make kit-rules` measures LU.b and the wide-metal spacing rule on the GDS with our own script, layout/kit_rules.py, as well as the kit's deck.
+The core is about 317 by 153 um. The transistors sit on the left in one array of six rows: four rows of three Q1 instances and, second from each end, two rows of four Qref instances, mirrored about the array's centre so that Q1 and Qref share one centroid at the same distance from Q2. Each Qref row has its emitter resistors in a block just outside it. Q2's two devices are in the next column, Cex sits against Q1's base and emitter straps, and Ccas is over Q2. The sg13_hv mirror, with S2, S4 and S5, lies under Cref above the array, where Cref's VSS plate shields it from the TopMetal above. Cex and Cm each have room to grow or shrink by 10 % in side length without moving anything else. The output capacitor Cm, its damping resistor and the Cdd array share one Metal5 VSSO plate along the bottom, beside the COLL and VCC pins, and Cdamp sits to the right. Every port is a TopMetal2 pin, and VCAS and MID carry labels for the benches' probes. The picture is made by `make layout-png` from the GDS, which is built by `make layout` and never committed. `make kit-rules` measures LU.b and the wide-metal spacing rule on the GDS with our own script, layout/kit_rules.py, as well as the kit's deck.
 
 ## Set-up
 
