@@ -23,7 +23,7 @@ PORTS = ("rfin", "lbin", "base", "emit", "coll", "tap", "rfout", "vcc", "vsso")
 AMP = ("base", "emit", "coll")
 COUPLINGS = (("rfin", "base"), ("rfin", "tap"), ("rfin", "rfout"), ("lbin", "base"), ("lbin", "tap"),
              ("lbin", "rfout"), ("coll", "tap"), ("coll", "rfout"), ("coll", "vcc"))
-NOISE_OUTPUTS = ("nb", "ne", "nc", "nl", "sbe", "sbc", "sec", "jbe", "jbc", "jec")
+NOISE_PORTS = ("base", "emit", "coll", "lbin", "rfin", "vcc", "vsso")
 COMPRESSION_LEVELS_DBM = (-40, -30, -20)
 FIXTURE_FREQS = (1e9, 3.4e9, 5.8e9)
 DAMPING_TAUS = np.geomspace(1e-13, 1e-9, 2000)
@@ -155,9 +155,67 @@ def cex_capacitance(runner, netlist_line, netlists):
     return fit.shunt_capacitance(-plot["i(vtop)"][0], OMEGA)
 
 
+def noise_outputs(ports=NOISE_PORTS):
+    """The fixture's noise outputs in run order: each port's current, then each pair's
+    difference, plain and with the second current turned, row by row."""
+    outputs = [f"n{port}" for port in ports]
+    for row, first in enumerate(ports[:-1]):
+        outputs += [f"n{first},{kind}{second}" for second in ports[row + 1:] for kind in "nj"]
+    return outputs
+
+
+def deck_noise_outputs(deck):
+    """The outputs of a deck's noise loops, in order, from each foreach and its noise line."""
+    outputs, names, variable = [], [], None
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:1] == ["foreach"] and len(words) > 2:
+            variable, names = words[1], words[2:]
+        elif words[:1] == ["noise"] and variable is not None:
+            match = re.fullmatch(rf"v\((?:(\w+),)?\${variable}\)", words[1])
+            if not match:
+                raise BenchError(f"noise line '{line.strip()}' does not take its output from ${variable}")
+            outputs += [f"{match.group(1)},{name}" if match.group(1) else name for name in names]
+            variable = None
+    return outputs
+
+
+def noise_matrix(psd, turns, ports=NOISE_PORTS):
+    """Correlation matrix <i_a i_b*> of the ports' short-circuit noise currents.
+
+    psd holds the densities named as in noise_outputs, and turns the factor by which
+    each port's turned voltage (J) leads its plain one (N), nominally j.
+    """
+    size = len(ports)
+    matrix = np.zeros((size, size), dtype=complex)
+    for row, first in enumerate(ports):
+        matrix[row, row] = psd[f"n{first}"]
+        for column in range(row + 1, size):
+            second = ports[column]
+            value = fit.cross_spectrum(psd[f"n{first}"], psd[f"n{second}"],
+                                       ((-1, psd[f"n{first},n{second}"]),
+                                        (-turns[second], psd[f"n{first},j{second}"])))
+            matrix[row, column] = value
+            matrix[column, row] = np.conj(value)
+    return matrix
+
+
+def noise_parameters(factor):
+    """The model's names for a lower Cholesky factor: l11, then l21r, l21i, l22 and so on."""
+    parameters = {}
+    for row in range(factor.shape[0]):
+        for column in range(row):
+            parameters[f"l{row + 1}{column + 1}r"] = factor[row, column].real
+            parameters[f"l{row + 1}{column + 1}i"] = factor[row, column].imag
+        parameters[f"l{row + 1}{row + 1}"] = factor[row, row].real
+    return parameters
+
+
 def fixture(runner, netlists, name):
-    folder, figures = runner.run(name, body("benches/model/fixture.sp"), netlists,
-                                 ["fixture_ac.raw", "fixture_noise.raw"])
+    deck = body("benches/model/fixture.sp")
+    if deck_noise_outputs(deck) != noise_outputs():
+        raise BenchError(f"{name}: the fixture's noise loops are not those of {NOISE_PORTS}")
+    folder, figures = runner.run(name, deck, netlists, ["fixture_ac.raw", "fixture_noise.raw"])
     plots = read_raw(folder / "fixture_ac.raw")
     if len(plots) != len(PORTS):
         raise BenchError(f"{name}: {len(plots)} AC runs, expected {len(PORTS)}")
@@ -173,28 +231,20 @@ def fixture(runner, netlists, name):
                 currents[row, run] = -plot[f"i(vp{port})"][point]
         ys[target] = fit.admittance(voltages, currents)
     band = FIXTURE_FREQS.index(5.8e9)
-    turns = {"e": plots[PORTS.index("emit")]["v(je)"][band] / plots[PORTS.index("emit")]["i(vpemit)"][band],
-             "c": plots[PORTS.index("coll")]["v(jc)"][band] / plots[PORTS.index("coll")]["i(vpcoll)"][band]}
-    y = ys[5.8e9]
 
     spectra = read_raw(folder / "fixture_noise.raw")
-    if len(spectra) != len(NOISE_OUTPUTS):
-        raise BenchError(f"{name}: {len(spectra)} noise runs, expected {len(NOISE_OUTPUTS)}")
+    outputs = noise_outputs()
+    if len(spectra) != len(outputs):
+        raise BenchError(f"{name}: {len(spectra)} noise runs, expected {len(outputs)}")
     psd = {output: float(noise_density_v2(plot, "onoise_spectrum")[0])
-           for output, plot in zip(NOISE_OUTPUTS, spectra)}
-    noise = np.zeros((3, 3), dtype=complex)
-    noise[0, 0], noise[1, 1], noise[2, 2] = psd["nb"], psd["ne"], psd["nc"]
-    pairs = {(0, 1): ("nb", "ne", "sbe", "jbe", turns["e"]),
-             (0, 2): ("nb", "nc", "sbc", "jbc", turns["c"]),
-             (1, 2): ("ne", "nc", "sec", "jec", turns["c"])}
-    for (row, column), (x, yy, plain, turned, turn) in pairs.items():
-        value = fit.cross_spectrum(psd[x], psd[yy], psd[plain], psd[turned], turn)
-        noise[row, column] = value
-        noise[column, row] = np.conj(value)
+           for output, plot in zip(outputs, spectra)}
+    turns = {port: plots[PORTS.index(port)][f"v(j{port})"][band] / plots[PORTS.index(port)][f"i(vp{port})"][band]
+             for port in NOISE_PORTS[1:]}
+    noise = noise_matrix(psd, turns)
     for key in ("ic1_ma", "ivcc_ma", "v_iref_v"):
         if key not in figures:
             raise BenchError(f"{name}: the operating point printed no {key}")
-    return ys, noise, psd["nl"], figures
+    return ys, noise, figures
 
 
 def drive(runner, netlists, name):
@@ -281,7 +331,7 @@ def two_tone_iip3(runner, netlists, name):
 
 # the model's parameters
 
-def linear_parameters(ys, noise, lbin_noise, figures, settle):
+def linear_parameters(ys, noise, figures, settle):
     y = ys[5.8e9]
     index = {port: PORTS.index(port) for port in PORTS}
 
@@ -337,12 +387,7 @@ def linear_parameters(ys, noise, lbin_noise, figures, settle):
     parameters["gm1"] = 1 / inverse.real
     parameters["tau_gm"] = inverse.imag * parameters["gm1"] / OMEGA
 
-    factor = fit.cholesky(noise)
-    parameters["l11"] = factor[0, 0].real
-    parameters["l21r"], parameters["l21i"], parameters["l22"] = factor[1, 0].real, factor[1, 0].imag, factor[1, 1].real
-    parameters["l31r"], parameters["l31i"] = factor[2, 0].real, factor[2, 0].imag
-    parameters["l32r"], parameters["l32i"], parameters["l33"] = factor[2, 1].real, factor[2, 1].imag, factor[2, 2].real
-    parameters["slbin"] = lbin_noise
+    parameters.update(noise_parameters(fit.cholesky(noise)))
 
     parameters["ic1"] = figures["ic1_ma"] * 1e-3
     parameters["ivcc"] = max(-figures["ivcc_ma"] * 1e-3, 0.0)
@@ -353,9 +398,34 @@ def linear_parameters(ys, noise, lbin_noise, figures, settle):
     return parameters
 
 
-def model_card(parameters, path):
-    lines = ["* lna_core as model/lna_core.va, parameters fitted by model/bench.py",
-             ".model lna_core_fit lna_core_va"]
+def netlist_description(text, name):
+    """The comment line right above a subcircuit of a netlist, without its star."""
+    previous = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1:2] == [name]:
+            break
+        previous = line
+    else:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    if previous is None or not previous.startswith("*"):
+        return "no description"
+    return previous.lstrip("*").strip()
+
+
+def card_heading(netlist):
+    """The card's first lines: the corner and the netlist it was fitted to."""
+    corner, temp, vdd = (environment(name) for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"))
+    path = Path(netlist).resolve()
+    description = netlist_description(path.read_text(), "lna_core")
+    if path.is_relative_to(ROOT):
+        path = path.relative_to(ROOT)
+    return [f"* lna_core as model/lna_core.va, fitted by model/bench.py at corner {corner} ({temp} C, {vdd} V)",
+            f"* to the netlist {path} ({description})"]
+
+
+def model_card(parameters, path, heading):
+    lines = list(heading) + [".model lna_core_fit lna_core_va"]
     lines += [f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())]
     lines += [".subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF",
               "NCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF lna_core_fit",
@@ -388,7 +458,7 @@ def setup():
 def fit_model(runner, transistors, model, card, blocks):
     """Fit every parameter from the drawn core at this corner and write the model card."""
     found = {}
-    ys, noise, lbin_noise, figures = fixture(runner, transistors, "transistors_fixture")
+    ys, noise, figures = fixture(runner, transistors, "transistors_fixture")
     y = ys[5.8e9]
     found.update(y=y, noise=noise)
     found["cex"] = cex_capacitance(runner, cex_line(blocks["lna_core"]), [])
@@ -401,10 +471,11 @@ def fit_model(runner, transistors, model, card, blocks):
     found.update(fast=fast, slow=slow)
 
     # linear part, then the third-order terms from the model's own sensitivity of gain to gm
-    parameters = linear_parameters(ys, noise, lbin_noise, figures, found["settle"])
-    model_card(parameters, card)
+    parameters = linear_parameters(ys, noise, figures, found["settle"])
+    heading = card_heading(transistors[0])
+    model_card(parameters, card, heading)
     gain, vbe = drive(runner, model, "model_drive")
-    model_card(dict(parameters, gm1=parameters["gm1"] * (1 + GM_STEP)), card)
+    model_card(dict(parameters, gm1=parameters["gm1"] * (1 + GM_STEP)), card, heading)
     gain_stepped, _ = drive(runner, model, "model_drive_stepped")
     gm = parameters["gm1"] / (1 + 1j * OMEGA * parameters["tau_gm"])
     sensitivity = np.log(gain_stepped / gain) / (gm * GM_STEP)
@@ -414,7 +485,7 @@ def fit_model(runner, transistors, model, card, blocks):
     parameters["gms"], parameters["cms"] = fit.through_pole(*envelope, OMEGA, TAU_CHARGE)
     parameters["tau_charge"] = TAU_CHARGE
     parameters["tau_envelope"] = tau_envelope
-    model_card(parameters, card)
+    model_card(parameters, card, heading)
     return parameters, found
 
 
@@ -449,7 +520,7 @@ def main():
     iip3_transistors, slope_transistors = two_tone_iip3(runner, transistors, "transistors_twotone")
 
     # the model through the same decks
-    ys_model, noise_model, _, _ = fixture(runner, model, "model_fixture")
+    ys_model, noise_model, _ = fixture(runner, model, "model_fixture")
     y_model = ys_model[5.8e9]
     s21_model = s21_db(runner, model, "model_sparam")
     nf_model = noise_figure(runner, model, "model_noise")
@@ -475,6 +546,7 @@ def main():
     report("kappa_steady_err_pct", 100 * abs((found["fast"] + found["slow"]) / kappa - 1))
     report("nf_model_db", nf_model)
     report("nf_transistor_db", nf_transistors)
+    report("nf_err_db", nf_model - nf_transistors)
     amp = [PORTS.index(p) for p in AMP]
     report("y_fit_err_pct", 100 * np.max(np.abs(y_model[np.ix_(amp, amp)] - y[np.ix_(amp, amp)]))
            / np.max(np.abs(y[np.ix_(amp, amp)])))

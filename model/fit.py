@@ -42,18 +42,24 @@ def shunt_capacitance(y, omega):
     return capacitance
 
 
-def cross_spectrum(psd_x, psd_y, psd_sum, psd_turned, turn):
-    """<x y*> from the densities of x, y, x + y and x + turn*y."""
-    turn = complex(turn)
-    values = [psd_x, psd_y, psd_sum, psd_turned]
+def cross_spectrum(psd_x, psd_y, combinations):
+    """<x y*> from the densities of x and y and of x + a y for two known complex a.
+
+    combinations holds two pairs (a, density of x + a y). Each gives
+    Re(conj(a) <x y*>) = (density - psd_x - |a|^2 psd_y) / 2, and the two a must
+    lie well apart in phase for both parts to follow.
+    """
+    (first, psd_first), (second, psd_second) = combinations
+    first, second = complex(first), complex(second)
+    values = [psd_x, psd_y, psd_first, psd_second]
     if not all(np.isfinite(v) and v >= 0 for v in values):
         raise ValueError(f"noise densities must be finite and not negative, got {values}")
-    if abs(turn.imag) < 0.1 * abs(turn):
-        raise ValueError(f"the turned current must be well away from the plain one, got {turn}")
-    real = (psd_sum - psd_x - psd_y) / 2
-    # psd_turned = psd_x + |turn|^2 psd_y + 2 Re(conj(turn) <x y*>)
-    rest = (psd_turned - psd_x - abs(turn) ** 2 * psd_y) / 2
-    imag = (rest - turn.real * real) / turn.imag
+    rows = np.array([[first.real, first.imag], [second.real, second.imag]])
+    if not abs(np.linalg.det(rows)) > 0.1 * abs(first) * abs(second):
+        raise ValueError(f"the combinations {first} and {second} are too close in phase")
+    rests = [(psd - psd_x - abs(a) ** 2 * psd_y) / 2
+             for a, psd in ((first, psd_first), (second, psd_second))]
+    real, imag = np.linalg.solve(rows, rests)
     return complex(real, imag)
 
 

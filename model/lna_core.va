@@ -6,7 +6,7 @@
 module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF);
     inout RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF;
     electrical RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN, IREF;
-    electrical bin, bout, cmb, ddb, dmp, gsn, fdb, bdc, edc, cdc, bias, envelope, lag, charge, n1, n2, n3, nl;
+    electrical bin, bout, cmb, ddb, dmp, gsn, fdb, bdc, edc, cdc, bias, envelope, lag, charge, n1, n2, n3, n4, n5, n6, n7;
 
     // angular frequency of the fit
     parameter real w0 = 3.6442474e10;
@@ -69,12 +69,20 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
     parameter real ven = 0.9;
     parameter real ven_width = 0.1 from (0:inf);
 
-    // short-circuit noise currents of BASE, EMIT, COLL: Cholesky factor of their
-    // correlation at w0, the imaginary parts through d/dt; LBIN's own noise
+    // Short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO:
+    // the lower Cholesky factor of their correlation at w0, row by row, the
+    // imaginary parts through d/dt
     parameter real l11 = 0 from [0:inf);
-    parameter real l21r = 0, l21i = 0, l22 = 0;
-    parameter real l31r = 0, l31i = 0, l32r = 0, l32i = 0, l33 = 0;
-    parameter real slbin = 0 from [0:inf);
+    parameter real l21r = 0, l21i = 0, l22 = 0 from [0:inf);
+    parameter real l31r = 0, l31i = 0, l32r = 0, l32i = 0, l33 = 0 from [0:inf);
+    parameter real l41r = 0, l41i = 0, l42r = 0, l42i = 0, l43r = 0, l43i = 0;
+    parameter real l44 = 0 from [0:inf);
+    parameter real l51r = 0, l51i = 0, l52r = 0, l52i = 0, l53r = 0, l53i = 0, l54r = 0, l54i = 0;
+    parameter real l55 = 0 from [0:inf);
+    parameter real l61r = 0, l61i = 0, l62r = 0, l62i = 0, l63r = 0, l63i = 0, l64r = 0, l64i = 0;
+    parameter real l65r = 0, l65i = 0, l66 = 0 from [0:inf);
+    parameter real l71r = 0, l71i = 0, l72r = 0, l72i = 0, l73r = 0, l73i = 0, l74r = 0, l74i = 0;
+    parameter real l75r = 0, l75i = 0, l76r = 0, l76i = 0, l77 = 0 from [0:inf);
 
     // DC tracking of BASE, EMIT, COLL, so that the fitted conductances carry no DC
     parameter real tau_dc = 1u from (0:inf);
@@ -160,11 +168,27 @@ module lna_core_va(RFIN, RFOUT, LBIN, BASE, EMIT, COLL, TAP, VCC, VSS, VSSO, EN,
         I(n1, VSS) <+ V(n1, VSS) + white_noise(1, "n1");
         I(n2, VSS) <+ V(n2, VSS) + white_noise(1, "n2");
         I(n3, VSS) <+ V(n3, VSS) + white_noise(1, "n3");
-        I(nl, VSS) <+ V(nl, VSS) + white_noise(1, "nl");
+        I(n4, VSS) <+ V(n4, VSS) + white_noise(1, "n4");
+        I(n5, VSS) <+ V(n5, VSS) + white_noise(1, "n5");
+        I(n6, VSS) <+ V(n6, VSS) + white_noise(1, "n6");
+        I(n7, VSS) <+ V(n7, VSS) + white_noise(1, "n7");
         I(BASE, VSS) <+ l11 * V(n1, VSS);
         I(EMIT, VSS) <+ l21r * V(n1, VSS) + l22 * V(n2, VSS) + ddt(l21i * V(n1, VSS)) / w0;
         I(COLL, VSS) <+ l31r * V(n1, VSS) + l32r * V(n2, VSS) + l33 * V(n3, VSS)
                         + ddt(l31i * V(n1, VSS) + l32i * V(n2, VSS)) / w0;
-        I(LBIN, VSS) <+ sqrt(slbin) * V(nl, VSS);
+        I(LBIN, VSS) <+ l41r * V(n1, VSS) + l42r * V(n2, VSS) + l43r * V(n3, VSS) + l44 * V(n4, VSS)
+                        + ddt(l41i * V(n1, VSS) + l42i * V(n2, VSS) + l43i * V(n3, VSS)) / w0;
+        I(RFIN, VSS) <+ l51r * V(n1, VSS) + l52r * V(n2, VSS) + l53r * V(n3, VSS) + l54r * V(n4, VSS)
+                        + l55 * V(n5, VSS)
+                        + ddt(l51i * V(n1, VSS) + l52i * V(n2, VSS) + l53i * V(n3, VSS)
+                              + l54i * V(n4, VSS)) / w0;
+        I(VCC, VSS) <+ l61r * V(n1, VSS) + l62r * V(n2, VSS) + l63r * V(n3, VSS) + l64r * V(n4, VSS)
+                       + l65r * V(n5, VSS) + l66 * V(n6, VSS)
+                       + ddt(l61i * V(n1, VSS) + l62i * V(n2, VSS) + l63i * V(n3, VSS)
+                             + l64i * V(n4, VSS) + l65i * V(n5, VSS)) / w0;
+        I(VSSO, VSS) <+ l71r * V(n1, VSS) + l72r * V(n2, VSS) + l73r * V(n3, VSS) + l74r * V(n4, VSS)
+                        + l75r * V(n5, VSS) + l76r * V(n6, VSS) + l77 * V(n7, VSS)
+                        + ddt(l71i * V(n1, VSS) + l72i * V(n2, VSS) + l73i * V(n3, VSS)
+                              + l74i * V(n4, VSS) + l75i * V(n5, VSS) + l76i * V(n6, VSS)) / w0;
     end
 endmodule

@@ -1,9 +1,13 @@
+import re
+
 import numpy as np
 import pytest
 
 from meas.tone import tone_phasor
 from model import fit
-from model.bench import ROOT, BenchError, body, cex_line, split_subcircuits
+from model.bench import (NOISE_PORTS, ROOT, BenchError, body, card_heading, cex_line, deck_noise_outputs,
+                         netlist_description, noise_matrix, noise_outputs, noise_parameters,
+                         split_subcircuits)
 
 FREQ = 5.8e9
 OMEGA = 2 * np.pi * FREQ
@@ -101,19 +105,100 @@ def test_series_rc_read_back():
         fit.shunt_capacitance(-1j * 1e-3, OMEGA)
 
 
-@pytest.mark.parametrize("turn", [1j, -1j, 0.8 + 0.9j])
-def test_cross_spectrum_read_back(turn):
+def combined(sx, sy, sxy, a):
+    """Density of x + a y for densities sx, sy and cross-spectrum <x y*> = sxy."""
+    return sx + abs(a) ** 2 * sy + 2 * (np.conj(a) * sxy).real
+
+
+@pytest.mark.parametrize("first, second", [(1, 1j), (-1, -1j), (-1, 0.8 + 0.9j), (1j, 1)])
+def test_cross_spectrum_read_back(first, second):
     sx, sy, sxy = 4.0, 9.0, 1.5 - 2.0j
-    plain = sx + sy + 2 * sxy.real
-    turned = sx + abs(turn) ** 2 * sy + 2 * (np.conj(turn) * sxy).real
-    assert fit.cross_spectrum(sx, sy, plain, turned, turn) == pytest.approx(sxy)
+    pairs = ((first, combined(sx, sy, sxy, first)), (second, combined(sx, sy, sxy, second)))
+    assert fit.cross_spectrum(sx, sy, pairs) == pytest.approx(sxy)
+    # the conjugate pair gives the conjugate, and exchanging x and y with it
+    assert fit.cross_spectrum(sy, sx, ((a, combined(sy, sx, np.conj(sxy), a)) for a in (first, second))) \
+        == pytest.approx(np.conj(sxy))
 
 
 def test_cross_spectrum_rejects_bad_input():
+    with pytest.raises(ValueError, match="phase"):
+        fit.cross_spectrum(4.0, 9.0, ((1.0, 13.0), (-1.0, 13.0)))
     with pytest.raises(ValueError):
-        fit.cross_spectrum(4.0, 9.0, 13.0, 13.0, 1.0)
+        fit.cross_spectrum(4.0, np.nan, ((1.0, 13.0), (1j, 13.0)))
     with pytest.raises(ValueError):
-        fit.cross_spectrum(4.0, np.nan, 13.0, 13.0, 1j)
+        fit.cross_spectrum(4.0, 9.0, ((1.0, -13.0), (1j, 13.0)))
+    with pytest.raises(ValueError):
+        fit.cross_spectrum(4.0, 9.0, ((1.0, 13.0),))
+
+
+def known_noise(ports):
+    """A correlation matrix of distinct entries and the fixture's densities of it."""
+    rng = np.random.default_rng(3)
+    size = len(ports)
+    lower = np.tril(rng.normal(size=(size, size)) + 1j * rng.normal(size=(size, size)), -1)
+    lower += np.diag(1 + rng.random(size))
+    matrix = lower @ lower.conj().T * 1e-24
+    turns = {port: 1j * (1 + 0.01 * index) for index, port in enumerate(ports)}
+    psd = {}
+    for row, first in enumerate(ports):
+        psd[f"n{first}"] = matrix[row, row].real
+        for column in range(row + 1, len(ports)):
+            second = ports[column]
+            for kind, a in (("n", -1), ("j", -turns[second])):
+                psd[f"n{first},{kind}{second}"] = combined(matrix[row, row].real, matrix[column, column].real,
+                                                           matrix[row, column], a)
+    return matrix, psd, turns
+
+
+def test_noise_matrix_read_back():
+    matrix, psd, turns = known_noise(NOISE_PORTS)
+    got = noise_matrix(psd, turns)
+    assert got == pytest.approx(matrix, rel=1e-9, abs=1e-9 * np.abs(matrix).max())
+    # a pair read in the other order lands on the other side of the diagonal
+    swapped, psd_swapped, turns_swapped = known_noise(NOISE_PORTS[::-1])
+    got = noise_matrix(psd_swapped, turns_swapped, NOISE_PORTS[::-1])
+    assert got == pytest.approx(swapped, rel=1e-9, abs=1e-9 * np.abs(swapped).max())
+
+
+def test_noise_matrix_fails_on_missing_or_garbled_densities():
+    _, psd, turns = known_noise(NOISE_PORTS)
+    missing = dict(psd)
+    del missing["nlbin,jrfin"]
+    with pytest.raises(KeyError):
+        noise_matrix(missing, turns)
+    garbled = dict(psd, **{"nemit,ncoll": np.nan})
+    with pytest.raises(ValueError):
+        noise_matrix(garbled, turns)
+    with pytest.raises(ValueError, match="phase"):
+        noise_matrix(psd, dict(turns, vsso=1.0))
+
+
+def test_noise_outputs_match_the_fixture_deck():
+    outputs = noise_outputs()
+    ports = len(NOISE_PORTS)
+    assert len(outputs) == ports ** 2
+    assert outputs[:ports] == [f"n{port}" for port in NOISE_PORTS]
+    assert outputs[ports:ports + 2] == ["nbase,nemit", "nbase,jemit"]
+    assert deck_noise_outputs(body("benches/model/fixture.sp")) == outputs
+
+
+def test_deck_noise_outputs_read_both_loop_forms_and_reject_others():
+    deck = "foreach output na nb\n  noise v($output) vp lin 1 1 1\nend\n" \
+           "foreach second nb jb\n  noise v(na,$second) vp lin 1 1 1\nend\n"
+    assert deck_noise_outputs(deck) == ["na", "nb", "na,nb", "na,jb"]
+    with pytest.raises(BenchError, match="does not take"):
+        deck_noise_outputs("foreach second nb jb\n  noise v(na,nb) vp lin 1 1 1\nend\n")
+
+
+def test_noise_parameters_are_the_models_own():
+    lower = np.array([[2, 0, 0], [1 + 1j, 3, 0], [0.5 - 2j, 1j, 1]])
+    parameters = noise_parameters(lower)
+    assert parameters["l11"] == 2 and parameters["l33"] == 1
+    assert (parameters["l21r"], parameters["l21i"]) == (1, 1)
+    assert (parameters["l31r"], parameters["l31i"], parameters["l32r"], parameters["l32i"]) == (0.5, -2, 0, 1)
+    assert len(parameters) == 9
+    declared = set(re.findall(r"\b(l\d\d[ri]?) = 0", (ROOT / "model/lna_core.va").read_text()))
+    assert declared == set(noise_parameters(np.eye(len(NOISE_PORTS), dtype=complex)))
 
 
 def test_cholesky_read_back_and_rejects():
@@ -133,6 +218,7 @@ def test_settle_tau():
 
 
 NETLIST = """* header
+* lna_core, extracted by Magic
 .subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF
 X3 BASE EMIT cap_cmim l=15.4u w=15.4u
 X4 RFIN LBIN cap_cmim l=36u w=36u
@@ -152,6 +238,28 @@ def test_netlist_split_and_cex():
         cex_line(blocks["lna_coil"])
     with pytest.raises(BenchError, match="no .ends"):
         split_subcircuits(".subckt open A B\nR1 A B 1\n")
+
+
+def test_netlist_description():
+    assert netlist_description(NETLIST, "lna_core") == "lna_core, extracted by Magic"
+    assert netlist_description(NETLIST, "lna_coil") == "coil"
+    assert netlist_description(".subckt lna_core A B\n.ends\n", "lna_core") == "no description"
+    with pytest.raises(BenchError, match="no subcircuit"):
+        netlist_description(NETLIST, "lna_amp")
+
+
+def test_card_heading_names_corner_and_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_hot")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    first, second = card_heading(str(netlist))
+    assert first.startswith("* ") and "corner slow_hot (85 C, 1.71 V)" in first
+    assert second == f"* to the netlist {netlist} (lna_core, extracted by Magic)"
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
+        card_heading(str(netlist))
 
 
 def test_deck_body_drops_the_core_and_roots_its_includes():

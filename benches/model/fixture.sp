@@ -43,24 +43,30 @@ VPVSSO PVSSO 0 dc 0 ac 0
 
 XCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC 0 VSSO EN IREF lna_core
 
-* Short-circuit noise currents of BASE, EMIT and COLL as voltages, each once as it
-* is and once turned by 90 degrees (a 1/omega inductor fed by the current), so that
-* the sums below give the real and the imaginary part of every correlation.
+* Short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO as
+* voltages, each as it is (N) and, from EMIT on, turned by 90 degrees (J, a 1/omega
+* inductor fed by the current). The densities of each current and of each pair's
+* differences, plain and turned, give the real and imaginary part of every correlation.
 .param omega = 3.6442474e10
-HNB NB 0 VPBASE 1
-HNE NE 0 VPEMIT 1
-HNC NC 0 VPCOLL 1
-HNL NL 0 VPLBIN 1
-FJE 0 JE VPEMIT 1
-LJE JE 0 {1/omega}
-FJC 0 JC VPCOLL 1
-LJC JC 0 {1/omega}
-ESBE SBE 0 VOL = 'V(NB) + V(NE)'
-ESBC SBC 0 VOL = 'V(NB) + V(NC)'
-ESEC SEC 0 VOL = 'V(NE) + V(NC)'
-EJBE JBE 0 VOL = 'V(NB) + V(JE)'
-EJBC JBC 0 VOL = 'V(NB) + V(JC)'
-EJEC JEC 0 VOL = 'V(NE) + V(JC)'
+HNBASE NBASE 0 VPBASE 1
+HNEMIT NEMIT 0 VPEMIT 1
+HNCOLL NCOLL 0 VPCOLL 1
+HNLBIN NLBIN 0 VPLBIN 1
+HNRFIN NRFIN 0 VPRFIN 1
+HNVCC NVCC 0 VPVCC 1
+HNVSSO NVSSO 0 VPVSSO 1
+FJEMIT 0 JEMIT VPEMIT 1
+LJEMIT JEMIT 0 {1/omega}
+FJCOLL 0 JCOLL VPCOLL 1
+LJCOLL JCOLL 0 {1/omega}
+FJLBIN 0 JLBIN VPLBIN 1
+LJLBIN JLBIN 0 {1/omega}
+FJRFIN 0 JRFIN VPRFIN 1
+LJRFIN JRFIN 0 {1/omega}
+FJVCC 0 JVCC VPVCC 1
+LJVCC JVCC 0 {1/omega}
+FJVSSO 0 JVSSO VPVSSO 1
+LJVSSO JVSSO 0 {1/omega}
 
 .options method=gear reltol=1e-4
 .control
@@ -76,44 +82,68 @@ print ic1_ma ivcc_ma v_iref_v v_lbin_v
 set appendwrite
 alter @vprfin[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vprfin[acmag] = 0
 alter @vplbin[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vplbin[acmag] = 0
 alter @vpbase[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vpbase[acmag] = 0
 alter @vpemit[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vpemit[acmag] = 0
 alter @vpcoll[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vpcoll[acmag] = 0
 alter @vptap[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vptap[acmag] = 0
 alter @vprfout[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vprfout[acmag] = 0
 alter @vpvcc[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vpvcc[acmag] = 0
 alter @vpvsso[acmag] = 1
 ac lin 3 1e9 5.8e9
-write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(je) v(jc)
+write fixture_ac.raw v(rfin) i(vprfin) v(lbin) i(vplbin) v(base) i(vpbase) v(emit) i(vpemit) v(coll) i(vpcoll) v(tap) i(vptap) v(rfout) i(vprfout) v(vcc) i(vpvcc) v(vsso) i(vpvsso) v(jemit) v(jcoll) v(jlbin) v(jrfin) v(jvcc) v(jvsso)
 alter @vpvsso[acmag] = 0
 
-* noise densities of the currents and of their sums
-foreach output nb ne nc nl sbe sbc sec jbe jbc jec
+* noise densities of the currents, then of each pair's differences, row by row
+foreach output nbase nemit ncoll nlbin nrfin nvcc nvsso
   noise v($output) vpbase lin 1 5.8e9 5.8e9
+  write fixture_noise.raw onoise_spectrum
+end
+foreach second nemit jemit ncoll jcoll nlbin jlbin nrfin jrfin nvcc jvcc nvsso jvsso
+  noise v(nbase,$second) vpbase lin 1 5.8e9 5.8e9
+  write fixture_noise.raw onoise_spectrum
+end
+foreach second ncoll jcoll nlbin jlbin nrfin jrfin nvcc jvcc nvsso jvsso
+  noise v(nemit,$second) vpbase lin 1 5.8e9 5.8e9
+  write fixture_noise.raw onoise_spectrum
+end
+foreach second nlbin jlbin nrfin jrfin nvcc jvcc nvsso jvsso
+  noise v(ncoll,$second) vpbase lin 1 5.8e9 5.8e9
+  write fixture_noise.raw onoise_spectrum
+end
+foreach second nrfin jrfin nvcc jvcc nvsso jvsso
+  noise v(nlbin,$second) vpbase lin 1 5.8e9 5.8e9
+  write fixture_noise.raw onoise_spectrum
+end
+foreach second nvcc jvcc nvsso jvsso
+  noise v(nrfin,$second) vpbase lin 1 5.8e9 5.8e9
+  write fixture_noise.raw onoise_spectrum
+end
+foreach second nvsso jvsso
+  noise v(nvcc,$second) vpbase lin 1 5.8e9 5.8e9
   write fixture_noise.raw onoise_spectrum
 end
 .endc
