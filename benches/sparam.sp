@@ -21,7 +21,7 @@ let ic1_ma = 1e3*(i(l.xdut.xle.l1) - i(l.xdut.xlb.l1))
 let vce1_v = v(xdut.xcore.mid) - v(xdut.emit)
 let vcas_v = v(xdut.xcore.vcas)
 print ic1_ma vce1_v vcas_v
-sp lin 61 5.0e9 6.5e9 1
+sp lin 61 5.0e9 6.5e9
 let s21 = db(S_2_1)
 let s11 = db(S_1_1)
 let s22 = db(S_2_2)
@@ -30,7 +30,5 @@ meas sp s21_db find s21 at=5.8e9
 meas sp s12_db find s12 at=5.8e9
 meas sp s11_db max s11 from=5.725e9 to=5.85e9
 meas sp s22_db max s22 from=5.725e9 to=5.85e9
-meas sp nf_sp_db find nf at=5.8e9
-meas sp nfmin_db find nfmin at=5.8e9
 write sparam.raw S_1_1 S_2_1 S_2_2 S_1_2
 .endc
