@@ -1,9 +1,10 @@
 * Bench fixtures shared by the LNA testbenches
 
 * Supply pin: 1 nH, 0.2 ohm bond wire from the board supply, with an ammeter
+.param lvcc=1n rvcc=0.2
 .subckt rig_supply BOARD VCC
-LBOND BOARD 1 1n
-RBOND 1 2 0.2
+LBOND BOARD 1 {lvcc}
+RBOND 1 2 {rvcc}
 VAMMETER 2 VCC 0
 .ends rig_supply
 

@@ -68,13 +68,13 @@ make sim
 
 `make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
 
-Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (five out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm) and `make linearity` (the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (five out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm) and `make linearity` (the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make bonds` records sparam at the five corners with the benches' bonds and with every bond shorted (doc/runs/bonds.txt). `make model-example CORNER=tt` runs the model's example deck with the card of one corner beside the sparam bench at that corner (doc/runs/model_example.txt). `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
 
 The datasheet for a designer who integrates the macro is doc/datasheet.md: pins, operating and package limits, the power-down and wake-up sequence with the out-of-sequence cases, the electrical table, the curves, the sensitivities and the behavioural model.
 
 ## Model
 
-model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT and COLL with their correlation; a fast and a slow third-order term from single-tone transients stepped on at -40, -30 and -20 dBm; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4.8 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH.
+model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO with their correlation; a fast and a slow third-order term from single-tone transients stepped on at -40, -30 and -20 dBm; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4.8 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH. `make model-card CORNER=tt` writes the fitted card of one corner to build/model/tt/lna_core_model.spice, with the compiled model in build/model/lna_core.osdi, and model/example.sp is a short deck that uses them (datasheet, Behavioural model).
 
 ## Ports
 

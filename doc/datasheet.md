@@ -106,7 +106,7 @@ The slow EN edge is the one case that fails. With the reference already on, a 1 
 
 Over 10 mismatch seeds at tt, S21 is 13.62 dB at worst and the active power 8.19 mW at worst (rows s21_mismatch and power_mismatch).
 
-The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
+The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Every bench places the LNA between 80 fF pads and 50 ohm ports, with the VCC bond of 1 nH and 0.2 ohm to a stiff supply, 50 pH of bonds on each ground, coupled by 0.3, and 10 pH shared by both. These bonds are part of the conditions. With every bond shorted, S21 reads 0.7 to 2.1 dB higher and S22 misses its limit at both slow corners (-8.7 dB at slow_hot), so a package with other bonds needs its own run (`make bonds`, doc/runs/bonds.txt, extracted). Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
 
 ![S-parameters at tt](sparam_tt.png)
 
@@ -152,18 +152,18 @@ Le's DC resistance sets Ic1 because Qref's emitter resistor copies 36 times Le's
 model/lna_core.va is a Verilog-A model of lna_core, compiled with OpenVAF, with the core's ports. It stands between the same coils and pads as the drawn core, and its parameters are fitted at each corner by the model bench (`python3 -m model.bench`, run by `signoff run signoff/lna.toml` as the bench model) from the extracted core at that corner:
 
 - the small-signal admittances of the core's nine RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex (C_T), the tank capacitor and the DC blocks are named elements, and Cdd with its damping branch fitted from 1 to 5.8 GHz;
-- the short-circuit noise currents of BASE, EMIT and COLL with their correlation, and LBIN's own noise, from .noise at 5.8 GHz;
+- the short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO with every correlation between them, from .noise at 5.8 GHz;
 - a fast and a slow third-order term, each a cubic conductance and a cubic charge, and the slow term's time constant, from single-tone transients stepped on at -40, -30 and -20 dBm, each level referred to the lowest;
 - Ic1, the core's own supply current and the reference's load from the operating point, and the bias time constant from the wake transient.
 
-Its agreement with the extracted core, from `signoff run signoff/lna.toml` (bench model):
+Its agreement with the extracted core, from `signoff sim signoff/lna.toml model` at the five corners (the bench model, which `signoff run` also runs):
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|
 | S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.004 | 0.004 | 0.001 | 0.002 | 0.001 | dB |
 | Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.18 | +0.38 | +0.25 | +0.22 | +0.21 | dB |
-| Noise figure, model | 1.74 | 1.67 | 2.51 | 1.25 | 1.86 | dB |
-| Noise figure, transistors | 1.70 | 1.63 | 2.46 | 1.23 | 1.84 | dB |
+| Noise figure, model | 1.704 | 1.632 | 2.467 | 1.228 | 1.842 | dB |
+| Noise figure, transistors | 1.704 | 1.631 | 2.464 | 1.227 | 1.842 | dB |
 | Ic1 within 2 % after EN, model | 65.5 | 75.5 | 67.3 | 61.2 | 55.9 | ns |
 | Ic1 within 2 % after EN, transistors | 63.6 | 73.0 | 65.7 | 59.0 | 54.4 | ns |
 | gm at 5.8 GHz | 112.6 | 125.9 | 88.0 | 139.1 | 98.9 | mS |
@@ -173,9 +173,48 @@ Its agreement with the extracted core, from `signoff run signoff/lna.toml` (benc
 | Time constant of the slow third-order term | 4.8 | 5.2 | 4.8 | 4.3 | 4.5 | ns |
 | Bias time constant | 16.3 | 18.7 | 16.8 | 15.1 | 13.9 | ns |
 
-The model's noise figure runs 0.02 to 0.04 dB high, because the noise of the decoupling's and the snubber's resistors is not among its sources, and its wake-up 1.5 to 2.5 ns slow, because one time constant stands in for a delay followed by a rise. The model card for a corner is written by the bench to build/signoff/lna/spec/model/CORNER/lna_core_model.spice, and the deck that uses it includes that card and model/lna_core.va compiled with `openvaf`.
+The model's noise figure reads at most 0.003 dB above the transistors' (at slow_hot). It read 0.03 to 0.04 dB high while LBIN's noise was a source of its own to VSS, because part of that noise is the thermal noise of Cbin's series resistance, which lies between RFIN and LBIN (doc/notes/model-noise.md). The model's wake-up is 1.5 to 2.5 ns slow, because one time constant stands in for a delay followed by a rise.
 
 The model carries its linear part exactly at 5.8 GHz only. Away from the band its admittances are those of fixed conductances and capacitances, so it is not a model for stability or out-of-band work. Its noise is white, with the correlation fitted at 5.8 GHz. The bias follows EN with one time constant and does not model the power-down state or the out-of-sequence cases. Above about -10 dBm of input the model leaves its range (see Linearity), so it is a model for the small-signal gain, noise and third-order products, not for blocking or saturation.
+
+### Using the model
+
+`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` (a few minutes), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
+
+The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a subcircuit lna_core with the drawn core's ports, so it takes the place of the core's netlist. Its ports, in order:
+
+| Position | Port | Connects to |
+|---|---|---|
+| 1 | RFIN | RF input pad |
+| 2 | RFOUT | RF output pad |
+| 3 | LBIN | Lb, input end |
+| 4 | BASE | Lb, base end |
+| 5 | EMIT | Le, top end |
+| 6 | COLL | output coil, collector end (A) |
+| 7 | TAP | output coil, tap (T) |
+| 8 | VCC | supply, and the output coil's supply end (B) |
+| 9 | VSS | input-stage ground, Le's other end |
+| 10 | VSSO | output-stage ground |
+| 11 | EN | enable |
+| 12 | IREF | 100 uA reference |
+
+ngspice must load the compiled model before it reads the netlist, either with a line `osdi build/model/lna_core.osdi` in .spiceinit or with `pre_osdi build/model/lna_core.osdi` in the deck's .control section. The model needs none of the kit's own OSDI files. A deck that also holds kit devices loads those as usual from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi (psp103.osdi for the MOS devices, r3_cmc.osdi for rppd).
+
+The coils are the subcircuits of ip/coils.spice, with the values of ip/lna.spice (listed under What the chip provides). ip/lna.spice joins them to lna_core as the subcircuit lna (RFIN RFOUT VCC VSS VSSO EN IREF), so a deck that includes the card, ip/coils.spice and ip/lna.spice has the whole amplifier.
+
+| Subcircuit | Ports | Parameters |
+|---|---|---|
+| lna_coil | A B | l (inductance), q (Q at 5.8 GHz), rdc (DC resistance) |
+| lna_coil_tap | A T B | l1 (A to T), l2 (T to B), k (their coupling), q (Q of the whole coil at 5.8 GHz), rdc (DC resistance of the whole coil) |
+
+model/example.sp is such a deck. It places lna between the benches' bonds and pads (see Electrical characteristics), holds EN high through 1 kohm, feeds IREF from an ideal 100 uA source and prints S21 at 5.8 GHz. Run it from the project's root after `make model-card`:
+
+```
+make model-card CORNER=tt
+ngspice -b model/example.sp
+```
+
+For another corner, change tt in the card's path. `make model-example CORNER=tt` does that, runs the deck and the sparam bench at the same corner, and records both (doc/runs/model_example.txt). At tt the example prints 14.132 dB against the bench's 14.128 dB on the extracted core. The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
 
 ## What the chip provides
 
