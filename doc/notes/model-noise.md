@@ -26,4 +26,4 @@ The fixture now measures the short-circuit noise currents of seven ports (BASE, 
 | tt | 1.7043 dB | 1.7038 dB | +0.0005 dB |
 | slow_hot | 2.4669 dB | 2.4641 dB | +0.0028 dB |
 
-The rest is within 0.003 dB. Part of it is rhold, the 20 kohm that holds LBIN at EMIT's DC level for the transient. It is noiseless and the fit does not take its 50 uS out of the admittances, and a card with rhold at 200 kohm read 0.0025 dB lower at tt. It stays, since the transient stalls without it. The noise bench figures also move by up to 0.0004 dB between runs with other elements in the fixture, because the operating point converges only within reltol.
+The rest is within 0.003 dB. Part of it is rhold, the 20 kohm that holds LBIN at EMIT's DC level for the transient. It is noiseless and the fit does not take its 50 uS out of the admittances, and a card with rhold at 200 kohm read 0.0025 dB lower at tt. It stays at 20 kohm, since near 1 Mohm the model's transient stalls at the EN edge. The fitted admittances also moved by about 1e-4 of their value with the fixture's new elements, and the model's S21 at slow_hot by 0.0004 dB, because the fixture's operating point converges only within reltol.
