@@ -30,9 +30,11 @@ meas sp s21_db find s21 at=5.8e9
 meas sp s12_db find s12 at=5.8e9
 meas sp s11_db max s11 from=5.725e9 to=5.85e9
 meas sp s22_db max s22 from=5.725e9 to=5.85e9
-* where S21 peaks, on the 25 MHz grid
+* where S21 peaks and where the output tank matches best, on the 25 MHz grid
 meas sp s21_peak_hz max_at s21
+meas sp s22_dip_hz min_at s22
 let s21_peak_ghz = 1e-9*s21_peak_hz
-print s21_peak_ghz
+let s22_dip_ghz = 1e-9*s22_dip_hz
+print s21_peak_ghz s22_dip_ghz
 write sparam.raw S_1_1 S_2_1 S_2_2 S_1_2
 .endc
