@@ -274,14 +274,116 @@ The change above (two grounds, the snubber, the coils' DC resistance, Cm retuned
      - The model's transients stalled with "timestep too small" at the EN edge, at the reference's turn-on and at a run's last point, at two or three corners a run, with and without the planted fault: a charge term of gm and of the cube that grows without bound with frequency, a single series R and C for the decoupling that left the VCC bond ringing with a Q near 13, state nodes of 1 S whose d/dt dwarfed the circuit at attosecond steps, and the model's restart after alterparam and reset.
      - serious for the model bench, whose rows then have no figure
      - gm's phase and the cubic charge pass a pole, the decoupling is fitted as Cdd beside its damping branch from 1 to 5.8 GHz, the state nodes are scaled to 1 uS, and each level is a run of its own (doc/notes/model-memory.md).
-     - The model bench at every corner, with and without the fault q1_instance_short.
+     - The model bench at every corner, with and without the planted fault on Q1 (q1_two_emitters, which replaced q1_instance_short when Q1 became twelve instances).
 
 Crossings
 ---------
 
 ``make crossings`` runs sparam, stab, noise, wake and pdown once at six crossings of the specification's ranges: slow transistors at -20 C and at 85 C with bcs passives, fast transistors and passives at 85 C and 1.71 V, ss MOS with bcs HBT, ff MOS with wcs HBT, and fast transistors with wcs passives at -20 C. The record is doc/runs/crossings.txt.
 
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The drawn core with its model and datasheet was reviewed as built by two reviewers with no part in it, who ran short simulations on copies of the project, and a 30-seed mismatch run was made on the extracted core. A further reading reviewed the plan of the bypass gain step (BP1 to BP5 below). The fixes are in the circuit, the benches and the make targets. Figures in this table come from the extracted core with the lumped coils, from ``signoff sim signoff/lna.toml`` or ``signoff run signoff/lna.toml`` at the named corners, unless a recorded run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R38
+     - Over 30 seeds Ic1's sigma is 10.7 % of its mean at tt and 7.9 % at slow_hot, and Ic1 spans 2.98 to 4.32 mA at tt, outside its window. The kit draws one area factor per npn13G2 instance, so Qref's single instance set most of it (80.6 % of the variance on the schematic, each Q1 instance 4.7 %, the resistors under 0.1 %).
+     - serious
+     - Q1 is twelve instances of Nx=3 and Qref eight of Nx=1, interleaved in one common-centroid array. A 1:1 nmos mirror turns IREF round and a 4:31 pmos mirror multiplies it by 7.75 to feed Qref (doc/notes/mirror-power.md). Ic1's sigma is now 2.5 % of its mean at tt and 2.0 % at slow_hot, 3.22 to 3.59 mA over 30 seeds at tt. Raising Ic1 further took it out of its window over mismatch (doc/notes/ic1-raise.md).
+     - ``make mismatch-shares`` (doc/runs/mismatch_shares.txt, and doc/runs/mismatch_shares_before_resize.txt for the core before the resize); rows ic1_mismatch (30 seeds at tt), ic1_sigma (stretch, at most 5 %), s21_mismatch_slow_hot (10 seeds) and power_mismatch.
+   * - R39
+     - With the reference on, a 1 us EN edge runs Q2 at 1.66 V while it conducts at slow_hot, and the fix was a datasheet limit on EN's edge.
+     - serious
+     - Not built yet. Schmitt inputs come with the mode decode of the bypass gain step (lna_mode), which will give the core a sharp edge whatever EN's slope. Until then the datasheet's 300 ns limit on EN's edge stands.
+     - ``make sequence`` (doc/runs/sequence.txt), case seq_en_slow, which records the case at the five corners.
+   * - R40
+     - A 20 ns EN pulse in sleep charges MID to about 0.4 V and leaves it there, so the next wake-up starts from another state.
+     - minor
+     - No change to the circuit. The case is a bench of its own.
+     - ``make sequence``, case seq_sleep_glitch (a 20 ns pulse, then a wake-up 1 us later), which prints MID before the wake-up, the settling and Vce2 while Q2 conducts.
+   * - R41
+     - With 100 pH on each ground coupled by 0.5 and 25 pH shared, K falls to 1.18 at fast_cold, while the README said K stays above 1.2 throughout.
+     - minor
+     - ``make ground`` runs couplings of 0, 0.3 and 0.5, and the README and datasheet give K with the coupling at which it was run.
+     - ``make ground`` (doc/runs/ground_returns.txt).
+   * - R42
+     - The model's NF read 0.02 to 0.05 dB high, and the datasheet's reason had the wrong sign.
+     - minor
+     - The thermal noise of Cbin's series resistance reaches RFIN and LBIN as equal and opposite currents, and the model had put all of LBIN's noise to VSS with no correlation. The model fixture now measures seven ports' noise with every correlation, and the model carries that matrix (doc/notes/model-noise.md). The model now reads within 0.003 dB.
+     - The model bench at every corner, which prints the model's NF beside the transistors'.
+   * - R43
+     - The model can't be used from the documents: no card, no port order, no loading, no coil names, and the table's conditions leave out the bonds.
+     - minor
+     - ``make model-card CORNER=tt`` writes the card under build/model/, model/example.sp is a short deck that uses it, and the datasheet gives the ports, the loading and the coils. The electrical table names the benches' bonds, and ``make bonds`` shows what they are worth.
+     - ``make model-example`` (doc/runs/model_example.txt) and ``make bonds`` (doc/runs/bonds.txt).
+   * - R44
+     - The sparam bench printed nf_sp_db at the circuit's temperature, unlabelled.
+     - minor
+     - Dropped, with nfmin_db. The noise bench gives NF referred to 290 K.
+     - benches/sparam.sp.
+   * - R45
+     - IIP3's dependence on the tones' spacing rested on unrecorded runs.
+     - minor
+     - ``make linearity`` records the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart at tt and slow_hot.
+     - ``make iip3-spacing`` (doc/runs/iip3_spacing.txt).
+   * - R46
+     - On a clean clone ``make sim`` ran the benches before the core's GDS existed, so every row failed.
+     - serious
+     - Every make target that simulates builds the layout first.
+     - ``make sim`` on a clean clone with an empty HOME, after the README's install line.
+   * - R47
+     - The coils' loss didn't follow temperature, so slow_hot read optimistic. With the aluminium's coefficient S21 at slow_hot fell from 11.94 to 11.50 dB and NF rose from 2.46 to 2.59 dB, and the output tank sat off centre.
+     - serious
+     - The coils carry 3.53e-3/K on their DC resistance and its square root on the skin-effect section, R and L alike (doc/notes/coil-temperature.md). The tap moved towards the collector (0.496 and 0.470 nH), Cm was set so that the output's best match lies at 5.500 GHz at slow_hot and 6.075 GHz at fast_cold, either side of the band's centre, and Cex shrank to 13.6 um (K near 0.45). S21 at slow_hot is now 12.55 dB, NF 2.27 dB, and the worst S22 -11.1 dB.
+     - tests/test_coils.py (DC and 5.8 GHz loss at 85 C and -20 C); every row at every corner with the coefficient in; row s21_mismatch_slow_hot.
+
+The bypass plan's findings are taken into the plan and come with the bypass gain step, which is not built yet. Each is listed with the run or row that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - BP1
+     - Switches at COLL can't detune the output tank: Cbout and L2 are series-resonant from RFOUT to VCC near 5.83 GHz.
+     - serious
+     - The path's output side is matched with the tank's 60 ohm in it, or a series switch parts the tank, chosen by runs.
+     - Rows on S21 and S22 in bypass at every corner, with the bypass.
+   * - BP2
+     - The input detune switch on Q1's base costs gain mode 0.25 to 0.7 dB of S21 and 0.1 to 0.3 dB of NF.
+     - serious
+     - Cex shrinks by the switch's off capacitance and the matches are retuned. The gain margin at slow_hot that it spends is built here: S21 over 10 seeds at slow_hot is 12.36 dB at worst.
+     - Row s21_mismatch_slow_hot (built), and the NF stretch row of the bypass.
+   * - BP3
+     - Ic1's mismatch is set by instance count, not device size.
+     - serious
+     - Built, see R38.
+     - ``make mismatch-shares``; rows ic1_mismatch and ic1_sigma.
+   * - BP4
+     - The bypass rows can't be read on the gain-mode decks.
+     - serious
+     - Own decks for the bypass's two tones, its current and BYP's edges.
+     - Those decks' rows, with the bypass.
+   * - BP5
+     - A strong signal in gain mode overstresses Q2 before BYP is raised.
+     - serious
+     - A recorded run holds the bypass's largest input in gain mode, then raises BYP, and the datasheet gives an overload rating or the design adds protection.
+     - That recorded run, with the bypass.
+
 What is covered now
 -------------------
 
-The sign-off runs, the recorded runs and the pytest suite cover every finding above. The core is drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.
+The sign-off runs, the recorded runs and the pytest suite cover every finding above, except R39 and BP1, BP2 (its NF row), BP4 and BP5, which come with the bypass gain step. The core is drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.

@@ -1,6 +1,6 @@
 # coupledemitter-lna datasheet
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 6.6 mW awake, wakes from EN in under 80 ns and draws under a nanoampere asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.39, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.45, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 2.5 % of its mean.
 
 ```
                                                             VCC
@@ -9,13 +9,14 @@ coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN 
   pad  80f           │                   │      │ b          ║ L1            80f  pad
                    Rfeed                Cex     Q1 c── MID ──e Q2 c── COLL ── Cm ── Rcm ── VSSO
                      │                   │      │ e            │ b
- IREF ────────────── NREF               EMIT ───┘             VCAS <── S3, Rtop, Rbot, Ccas
-          Qref mirror (36:1),            ║ Le
-          Cref and S2 to VSS on NREF    VSS ── Rgnd ── Cgnd ── VSSO
- EN ── inverter ── ENB ──> S2, S3                            Cdd with its damping from VCC to VSSO
+ VCC ─ MP1:MP2 ───── NREF               EMIT ───┘             VCAS <── lna_cbias: S3, Rtop, Rbot, Ccas
+        │ PG          8 x Qref, Rb,          ║ Le
+ IREF ─ MN1:MN2      Cref, S5 to VSS        VSS ── Rgnd ── Cgnd ── VSSO
+        S2 on IREF, S4 on PG
+ EN ── lna_enable ── ENB ──> S2, S3, S5 (EN to S4)         Cdd with its damping from VCC to VSSO
 ```
 
-The drawn core (lna_core, about 317 by 147 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core extracted with its capacitance, between the lumped coils and 80 fF pads.
+The drawn core (lna_core, about 317 by 153 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core extracted with its capacitance, between the lumped coils and 80 fF pads.
 
 ## Pins
 
@@ -27,7 +28,7 @@ The drawn core (lna_core, about 317 by 147 um) holds every device but the coils.
 | VSS | ground | input stage: Le's return, the bias blocks and every substrate tie | 0 V |
 | VSSO | ground | output stage: the tank capacitor Cm and the supply decoupling | 0 V |
 | EN | input | enable, active high, a thick-oxide CMOS inverter on VCC | VCC |
-| IREF | input | 100 uA bias reference, sunk by the Qref mirror | 0.73 to 0.85 V |
+| IREF | input | 100 uA bias reference, sunk by an sg13_hv nmos diode | 0.84 to 0.99 V |
 | LBIN, BASE, EMIT, COLL, TAP | coil terminals | Lb from LBIN to BASE, Le from EMIT to VSS, the tapped coil from COLL through TAP to VCC | |
 
 VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF across them damps their resonance with the bonds near 20 GHz.
@@ -218,7 +219,7 @@ For another corner, change tt in the card's path. `make model-example CORNER=tt`
 
 ## What the chip provides
 
-- The coils Lb (1.732 nH, Q 10, 2.5 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.591 nH and 0.382 nH coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistor redrawn to match Le.
+- The coils Lb (1.732 nH, Q 10, 2.5 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.496 nH from COLL to TAP and 0.470 nH from TAP to VCC, coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistors redrawn to match Le. Their Q holds at 27 C. The figures here assume aluminium's 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect loss, so at 85 C Lb's loss at 5.8 GHz is 14 % higher.
 - The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT and EN. The core has no ESD device, and any protection adds capacitance that the input and output matches must absorb.
 - The 100 uA reference, sinking into IREF with at least 1.2 V of compliance, switched off with EN.
 - Bonds for VSS, VSSO and VCC within the limits above.
