@@ -13,6 +13,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas.raw import finite_number  # noqa: E402
+
 COPIED = ["signoff", "ip", "benches", "meas"]
 NETLIST_SUFFIXES = (".spice", ".sp")
 FIGURES = ["ic1_ma", "s21_db"]
@@ -159,12 +163,9 @@ def other_netlists(folder, core):
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise ShareError(f"{where}: '{text}' is no number") from None
-    if not math.isfinite(value):
-        raise ShareError(f"{where}: {text}")
-    return value
+        return finite_number(text, where)
+    except ValueError as error:
+        raise ShareError(str(error)) from None
 
 
 def sample_folders(out, bench, corner, samples):

@@ -1,5 +1,6 @@
 """Reader for ngspice raw files, binary and ASCII, one or several plots per file."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -224,3 +225,14 @@ def find_plot(plots, vectors=(), name_contains=None):
 def read_plot(path, name_contains=None):
     """Return the one plot of a raw file whose Plotname contains the given text."""
     return find_plot(read_raw(path), name_contains=name_contains)
+
+
+def finite_number(text, what):
+    """A printed figure as a float, which must be a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{what} reads '{text}'") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is {value}")
+    return value

@@ -2,9 +2,10 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
+
+from meas.raw import finite_number
 
 S21_LINE = re.compile(r"^\s*s21_db\s*=\s*(\S+)\s*$")
 
@@ -14,7 +15,7 @@ def example_s21(text):
     found = [match.group(1) for match in map(S21_LINE.match, text.splitlines()) if match]
     if len(found) != 1:
         raise ValueError(f"the example's log holds {len(found)} lines of s21_db, expected 1")
-    return finite(found[0], "the example's s21_db")
+    return finite_number(found[0], "the example's s21_db")
 
 
 def bench_s21(rows, corner):
@@ -22,17 +23,7 @@ def bench_s21(rows, corner):
     found = [row["value"] for row in rows if row.get("row") == "s21" and row.get("where") == corner]
     if len(found) != 1:
         raise ValueError(f"values.csv holds {len(found)} figures of row s21 at {corner}, expected 1")
-    return finite(found[0], f"row s21 at {corner}")
-
-
-def finite(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what} reads '{text}'") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is {value}")
-    return value
+    return finite_number(found[0], f"row s21 at {corner}")
 
 
 def main(argv=None):
