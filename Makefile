@@ -26,7 +26,8 @@ signoff: layout
 
 # every row at every corner, from the last whole signoff run
 results:
-	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv build/signoff/lna/netlists > doc/results.md
+	$(PYTHON) doc/results.py build/signoff/lna/spec/values.csv build/signoff/lna/netlists > build/results.md
+	mv build/results.md doc/results.md
 
 plots: layout
 	signoff sim benches/records.toml sparam wake stab noise_band pdown --corner tt --samples 0 -j $(JOBS) --out build/plots

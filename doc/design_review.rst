@@ -263,7 +263,7 @@ The change above (two grounds, the snubber, the coils' DC resistance, Cm retuned
    * - R35
      - With EN rising over 1 us while the reference is already on, Q2 conducts at 1.66 V at slow_hot (1.70 V with 3 us), because S2 releases the mirror before S3 has raised VCAS.
      - minor, serious for a slow EN driver
-     - No change to the circuit. The datasheet limits EN's rise time to 300 ns (1.22 V at slow_hot), or the reference must come on after EN (doc/notes/en-slow-edge.md).
+     - No change to the circuit. The datasheet limited EN's rise time to 300 ns (1.22 V at slow_hot), or the reference had to come on after EN (doc/notes/en-slow-edge.md). Since the mirror was resized (R38) the 1 us edge gives 1.46 V, and the limit is 1 us.
      - ``make sequence`` (doc/runs/sequence.txt), which records the failure.
    * - R36
      - Two measurement faults: Newton's default vntol (1 uV) reads as 0.0006 dB of compression at -40 dBm and sets a floor under the two-tone products, and meas/tone.py interpolated across a point that ngspice wrote 3 attoseconds after a run's last one, which read the model's IIP3 at fast_cold as -31.7 dBm.
@@ -298,22 +298,22 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
    * - R38
      - Over 30 seeds Ic1's sigma is 10.7 % of its mean at tt and 7.9 % at slow_hot, and Ic1 spans 2.98 to 4.32 mA at tt, outside its window. The kit draws one area factor per npn13G2 instance, so Qref's single instance set most of it (80.6 % of the variance on the schematic, each Q1 instance 4.7 %, the resistors under 0.1 %).
      - serious
-     - Q1 is twelve instances of Nx=3 and Qref eight of Nx=1, interleaved in one common-centroid array. A 1:1 nmos mirror turns IREF round and a 4:31 pmos mirror multiplies it by 7.75 to feed Qref (doc/notes/mirror-power.md). Ic1's sigma is now 2.5 % of its mean at tt and 2.0 % at slow_hot, 3.22 to 3.59 mA over 30 seeds at tt. Raising Ic1 further took it out of its window over mismatch (doc/notes/ic1-raise.md).
+     - Q1 is twelve instances of Nx=3 and Qref eight of Nx=1, interleaved in one common-centroid array. A 1:1 nmos mirror turns IREF round and a 4:31 pmos mirror multiplies it by 7.75 to feed Qref (doc/notes/mirror-power.md). Ic1's sigma is now 2.5 % of its mean at tt and 2.0 % at slow_hot over the rows' 30 seeds, with 3.22 to 3.59 mA at tt. Five sets of 30 seeds at tt give 2.4 to 4.1 %, and 3.3 % over all 150, with Ic1 from 3.10 to 3.72 mA. Qref's instances now carry 54 % of the variance and Q1's 36 %. Raising Ic1 further took it out of its window over mismatch (doc/notes/ic1-raise.md).
      - ``make mismatch-shares`` (doc/runs/mismatch_shares.txt, and doc/runs/mismatch_shares_before_resize.txt for the core before the resize); rows ic1_mismatch (30 seeds at tt), ic1_sigma (stretch, at most 5 %), s21_mismatch_slow_hot (10 seeds) and power_mismatch.
    * - R39
      - With the reference on, a 1 us EN edge runs Q2 at 1.66 V while it conducts at slow_hot, and the fix was a datasheet limit on EN's edge.
      - serious
-     - Not built yet. Schmitt inputs come with the mode decode of the bypass gain step (lna_mode), which will give the core a sharp edge whatever EN's slope. Until then the datasheet's 300 ns limit on EN's edge stands.
+     - Not built yet. Schmitt inputs come with the mode decode of the bypass gain step (lna_mode), which will give the core a sharp edge whatever EN's slope. With the resized mirror (R38) the 1 us edge now gives 1.46 V at slow_hot, because S4 holds the pmos mirror off until EN is near VCC, so the datasheet limits EN's edge to the 1 us that was run.
      - ``make sequence`` (doc/runs/sequence.txt), case seq_en_slow, which records the case at the five corners.
    * - R40
      - A 20 ns EN pulse in sleep charges MID to about 0.4 V and leaves it there, so the next wake-up starts from another state.
      - minor
-     - No change to the circuit. The case is a bench of its own.
+     - No change to the circuit. The case is a bench of its own. MID is at 0.19 to 0.41 V before the wake-up, which settles within 55 ns at every corner.
      - ``make sequence``, case seq_sleep_glitch (a 20 ns pulse, then a wake-up 1 us later), which prints MID before the wake-up, the settling and Vce2 while Q2 conducts.
    * - R41
      - With 100 pH on each ground coupled by 0.5 and 25 pH shared, K falls to 1.18 at fast_cold, while the README said K stays above 1.2 throughout.
      - minor
-     - ``make ground`` runs couplings of 0, 0.3 and 0.5, and the README and datasheet give K with the coupling at which it was run.
+     - ``make ground`` runs couplings of 0, 0.3 and 0.5, and the README and datasheet give K with the coupling at which it was run. On the resized core K is 0.94 at fast_cold with 100 pH coupled by 0.5, and S22 -9.7 dB with 100 pH coupled by 0.3, so the datasheet limits each ground to 50 pH for any coupling up to 0.5 (doc/notes/ground-bonds-after-resize.md).
      - ``make ground`` (doc/runs/ground_returns.txt).
    * - R42
      - The model's NF read 0.02 to 0.05 dB high, and the datasheet's reason had the wrong sign.

@@ -2,11 +2,14 @@
 """Pivot signoff's values.csv into a table of every row at every corner (writes Markdown to stdout)."""
 
 import csv
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+SAMPLE = re.compile(r"(\S+) sample \d+")
+STATISTIC = re.compile(r"(\S+), (.+)")
 
 
 def netlists_of(folder):
@@ -26,7 +29,8 @@ def main(path, folder):
     if not records:
         raise SystemExit(f"{path} holds no figures")
 
-    table, units, netlists, samples = defaultdict(dict), {}, set(), defaultdict(list)
+    table, units, netlists = defaultdict(dict), {}, set()
+    samples, statistics = defaultdict(list), []
     for record in records:
         row, where = record["row"], record["where"]
         corner, _, conditions = where.partition(" ")
@@ -34,10 +38,15 @@ def main(path, folder):
             row, where = f"{row} ({conditions})", corner
         units[row] = record["unit"]
         netlists.add(record["netlist"])
+        value = float(record["value"])
+        sample = SAMPLE.fullmatch(where)
+        statistic = STATISTIC.fullmatch(where)
         if where in CORNERS:
-            table[row][where] = f"{float(record['value']):.4g}"
-        elif where.startswith("tt sample"):
-            samples[row].append(float(record["value"]))
+            table[row][where] = f"{value:.4g}"
+        elif sample and sample.group(1) in CORNERS:
+            samples[(row, sample.group(1))].append(value)
+        elif statistic and statistic.group(1) in CORNERS:
+            statistics.append((row, statistic.group(1), statistic.group(2), value))
         else:
             raise SystemExit(f"{path}: unknown place '{where}' for row {row}")
 
@@ -54,12 +63,18 @@ def main(path, folder):
         print(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
     if samples:
         print()
-        print("Mismatch at tt, 10 fixed seeds:")
+        print("Mismatch, over fixed seeds:")
         print()
-        print("| Row | Unit | Least | Greatest |")
+        print("| Row | Unit | Corner | Seeds | Least | Greatest |")
+        print("|---|---|---|---|---|---|")
+        for (row, corner), values in samples.items():
+            print(f"| {row} | {units[row]} | {corner} | {len(values)} | {min(values):.5g} | {max(values):.5g} |")
+    if statistics:
+        print()
+        print("| Row | Corner | Statistic | Value |")
         print("|---|---|---|---|")
-        for row, values in samples.items():
-            print(f"| {row} | {units[row]} | {min(values):.5g} | {max(values):.5g} |")
+        for row, corner, text, value in statistics:
+            print(f"| {row} | {corner} | {text} | {value:.4g} |")
 
 
 if __name__ == "__main__":

@@ -28,29 +28,32 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 dB | 14.13 dB | 11.94 dB | slow_hot |
-| Noise figure at 5.8 GHz | at most 3.8 dB | 1.70 dB | 2.46 dB | slow_hot |
-| S11, 5.725 to 5.850 GHz | at most -9 dB | -24.2 dB | -15.6 dB | fast_cold |
-| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -19.9 dB | -10.8 dB | fast_cold |
-| Ic1 within 2 % after EN rises | at most 1000 ns | 64 ns | 73 ns | slow_cold |
-| VCAS within 10 mV after EN rises | at most 1000 ns | 26 ns | 55 ns | slow_hot |
-| Powered-down supply current | at most 2 uA | | 0.51 nA | fast_hot |
-| Active power, reference included | at most 10 mW | 6.60 mW | | |
-| Transient gain after wake-up | at least 11 dB | 14.06 dB | 11.81 dB | slow_hot |
-| Rollett K, 0.5 to 20 GHz | above 1 | 2.69 | 1.72 | fast_cold |
-| abs(delta), 0.5 to 20 GHz | below 1 | 0.950 | 0.954 | fast_hot |
-| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.88 | 1.75 | fast_cold |
-| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.25 V | 1.29 V | slow_cold |
-| S21 over 10 mismatch seeds | at least 11 dB | | 13.62 dB | tt |
-| Active power over 10 mismatch seeds | at most 10 mW | | 8.19 mW | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +2.2 dBm | -0.9 dBm | slow_hot |
-| IIP3 (model) | at least -12 dBm | +2.4 dBm | -0.6 dBm | slow_hot |
-| Model S21 against transistors | within 0.5 dB | 0.004 dB | 0.004 dB | slow_cold |
-| Model IIP3 against transistors (own row) | within 1.5 dB | +0.18 dB | +0.38 dB | slow_cold |
-| Noise figure, stretch | at most 2.8 dB | 1.70 dB | | |
-| Wake-up, stretch | at most 300 ns | 64 ns | | |
+| S21 at 5.8 GHz | at least 11 dB | 14.75 dB | 12.55 dB | slow_hot |
+| Noise figure at 5.8 GHz | at most 3.8 dB | 1.54 dB | 2.27 dB | slow_hot |
+| S11, 5.725 to 5.850 GHz | at most -9 dB | -18.5 dB | -13.2 dB | fast_cold |
+| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -20.7 dB | -11.1 dB | fast_cold |
+| Ic1 within 2 % after EN rises | at most 1000 ns | 49 ns | 55 ns | slow_cold |
+| VCAS within 10 mV after EN rises | at most 1000 ns | 27 ns | 32 ns | slow_cold |
+| Powered-down supply current | at most 2 uA | | 1.30 nA | fast_hot |
+| Active power, reference included | at most 10 mW | 8.12 mW | | |
+| Transient gain after wake-up | at least 11 dB | 14.68 dB | 12.44 dB | slow_hot |
+| Rollett K, 0.5 to 20 GHz | above 1 | 2.80 | 1.67 | fast_cold |
+| abs(delta), 0.5 to 20 GHz | below 1 | 0.949 | 0.952 | fast_hot |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.66 | 1.47 | fast_cold |
+| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.28 V | 1.31 V | slow_cold |
+| S21 over 10 mismatch seeds | at least 11 dB | | 14.56 dB | tt |
+| Active power over 10 mismatch seeds | at most 10 mW | | 8.41 mW | tt |
+| S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 12.36 dB | slow_hot |
+| Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.22 to 3.59 mA | | tt |
+| Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 2.46 % | | tt |
+| IIP3 on the transistors (own row) | at least -12 dBm | +2.6 dBm | -0.3 dBm | slow_hot |
+| IIP3 (model) | at least -12 dBm | +2.8 dBm | +0.0 dBm | slow_hot |
+| Model S21 against transistors | within 0.5 dB | 0.010 dB | 0.012 dB | slow_cold |
+| Model IIP3 against transistors (own row) | within 1.5 dB | +0.16 dB | +0.40 dB | slow_cold |
+| Noise figure, stretch | at most 2.8 dB | 1.54 dB | | |
+| Wake-up, stretch | at most 300 ns | 49 ns | | |
 
-Ic1 is 3.42 mA at tt and stays between 3.21 and 3.52 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 2.99 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.93 to 2.97 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -75,7 +78,7 @@ The datasheet for a designer who integrates the macro is doc/datasheet.md: pins,
 
 ## Model
 
-model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO with their correlation; a fast and a slow third-order term from single-tone transients stepped on at -40, -30 and -20 dBm; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4.8 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH. `make model-card CORNER=tt` writes the fitted card of one corner to build/model/tt/lna_core_model.spice, with the compiled model in build/model/lna_core.osdi, and model/example.sp is a short deck that uses them (datasheet, Behavioural model).
+model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF by the model bench itself (`python3 -m model.bench`, the bench model of signoff/lna.toml). At each corner the bench fits it to the extracted core: the admittances of the core's RF and supply ports at 5.8 GHz, in which gm, Q1's input capacitance with Cex, the tank capacitor and the DC blocks are named elements; the short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO with their correlation; a fast and a slow third-order term from single-tone transients stepped on at -40, -30 and -20 dBm; and the bias time constant from the wake transient. It then runs the model through the same coils, pads and decks as the transistors, and prints the model's IIP3 from two tones, its S21 against the transistors', and its IIP3 against the transistors' two-tone IIP3. The slow third-order term follows the signal's envelope through VCAS's time constant (about 4 ns), without which the model read IIP3 4 dB high at tt (doc/notes/model-memory.md). The model needs OpenVAF on PATH. `make model-card CORNER=tt` writes the fitted card of one corner to build/model/tt/lna_core_model.spice, with the compiled model in build/model/lna_core.osdi, and model/example.sp is a short deck that uses them (datasheet, Behavioural model).
 
 ## Ports
 
@@ -89,7 +92,7 @@ model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF 
 | EN | enable, CMOS at VCC levels, high for active |
 | IREF | 100 uA reference into the IP, off while EN is low |
 
-The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. The amplifier stays unconditionally stable with 100 pH on each ground and 25 pH shared (least K 1.75 at fast_cold). `make ground` records the figures up to 150 pH with the bonds coupled by 0 or 0.3 (doc/runs/ground_returns.txt, extracted core). K stays above 1.2 throughout, but the matches degrade sooner: with uncoupled 100 pH bonds S22 is -8.6 dB at fast_cold, and at 150 pH S11 reaches -7.7 dB. The package's limits on the grounds therefore come from S11 and S22, not from K.
+The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.47 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared (doc/runs/ground_returns.txt, extracted core). At 50 pH K stays at 1.27 or more at every coupling (k = 0.5, fast_cold) and S22 at -10.5 dB or better. At 100 pH S22 reaches -9.7 dB at fast_cold with k = 0.3, and with k = 0.5 K falls to 0.94. The datasheet therefore limits each ground to 50 pH (doc/notes/ground-bonds-after-resize.md).
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # coupledemitter-lna datasheet
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.45, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 2.5 % of its mean.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.45, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
 
 ```
                                                             VCC
@@ -41,17 +41,16 @@ VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF ac
 | Temperature | | -20 | 85 | C |
 | Reference current into IREF | awake | | 100 | uA |
 | IREF pin voltage, reference compliance | awake and in transitions | | 1.2 | V |
-| EN rise time, 10 to 90 % | reference already on | | 300 | ns |
+| EN rise time, 10 to 90 % | reference already on | | 1 | us |
 | Input power at RFIN | Q2's Vce held under 1.6 V | | -30 | dBm |
-| VSS and VSSO bonds, each | side by side, coupled by 0.3 or more, 25 pH shared | | 100 | pH |
-| VSS and VSSO bonds, each | uncoupled, 25 pH shared | | 50 | pH |
+| VSS and VSSO bonds, each | coupled by 0 to 0.5, 25 pH shared | | 50 | pH |
 | VCC bond | with 0.2 ohm, to a stiff board supply | | 1 | nH |
 
-The package limits come from S11 and S22, not from stability, because Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). With 100 pH on each ground, coupled by 0.3 and 25 pH shared, the worst S22 is -10.7 dB and S11 -12.7 dB (fast_cold), and K stays at 1.75 or more (row k_ground). With the same bonds uncoupled, S22 falls to -8.6 dB at fast_cold, so uncoupled bonds must stay at 50 pH or less (S22 -10.4 dB). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit is the receiver's largest signal, where Q2's peak Vce is 1.36 V at fast_cold (`make datasheet-runs`, doc/runs/func_max.txt, extracted).
+The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). With 50 pH on each ground and 25 pH shared, the worst S22 is -10.5 dB uncoupled and -11.3 dB coupled by 0.3 (both fast_cold), S11 is -12.2 dB or better, and the least K is 1.27, at fast_cold with the bonds coupled by 0.5. At 100 pH each, coupled by 0.3, K is still 1.47 (row k_ground), but S22 reaches -9.7 dB at fast_cold, and coupled by 0.5 K falls to 0.94 near 9 GHz (doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit is the receiver's largest signal, where Q2's peak Vce is 1.35 V at fast_cold (`make datasheet-runs`, doc/runs/func_max.txt, extracted).
 
 ## Power-down and wake-up sequence
 
-Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN with an edge under 300 ns. To sleep, lower EN and turn the reference off together. While EN is low the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
+Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN with an edge under 1 us. To sleep, lower EN and turn the reference off together. While EN is low the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
 
 ![Waking and going to sleep at tt](timing_tt.png)
 
@@ -59,11 +58,11 @@ The figure comes from the wake and pdown benches at tt on the extracted core (`m
 
 | Corner | Ic1 within 2 % after EN | VCAS within 10 mV after EN | Largest Vce2 while Q2 conducts, waking / sleeping | Supply current asleep |
 |---|---|---|---|---|
-| tt | 63.6 ns | 26.1 ns | 1.17 / 1.25 V | |
-| slow_cold | 73.0 ns | 30.3 ns | 1.21 / 1.29 V | |
-| slow_hot | 65.7 ns | 54.9 ns | 1.12 / 1.25 V | |
-| fast_cold | 59.0 ns | 22.6 ns | 1.22 / 1.27 V | |
-| fast_hot | 54.4 ns | 22.4 ns | 1.12 / 1.22 V | 0.51 nA |
+| tt | 49.0 ns | 27.4 ns | 1.17 / 1.28 V | |
+| slow_cold | 55.2 ns | 31.6 ns | 1.21 / 1.31 V | |
+| slow_hot | 50.0 ns | 28.9 ns | 1.12 / 1.27 V | |
+| fast_cold | 45.5 ns | 22.5 ns | 1.22 / 1.29 V | |
+| fast_hot | 43.0 ns | 22.8 ns | 1.12 / 1.25 V | 1.30 nA |
 
 These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. About 5 ns after EN rises, Q2 charges MID through its own emitter, at about 11 uA (0.3 % of its active current) and up to 1.62 V at fast_hot for a few nanoseconds. That is below the 1 % threshold and is stated here for the reliability review.
 
@@ -73,41 +72,42 @@ Each case was run on the extracted core at the five corners by `make sequence` (
 
 | Case | Last event | Ic1 within 2 % | VCAS within 10 mV | Largest Vce2 | Supply current asleep |
 |---|---|---|---|---|---|
-| IREF arriving 500 ns after EN | reference on at 605 ns | 50 to 69 ns | 0 to 52 ns | 1.22 V | |
-| IREF left on while EN is low, then EN rising | EN at 5.0 us | 44 to 62 ns | 23 to 30 ns | 1.32 V | 100.1 to 100.4 uA |
-| EN falling 47 ns into a wake-up, rising 100 ns later | EN at 248 ns | 54 to 73 ns | 22 to 55 ns | 1.27 V | |
-| EN with a 1 us edge, reference already on | EN at 600 ns | 8 to 47 ns | 0 to 50 ns | **1.66 V** at slow_hot | |
-| VCC ramping over 10 us with EN high | VCC at 5.1 us | 2.8 to 3.1 us | 4.94 us | 1.22 V | |
+| IREF arriving 500 ns after EN | reference on at 605 ns | 39 to 52 ns | 0 to 39 ns | 1.22 V | |
+| IREF left on while EN is low, then EN rising | EN at 5.0 us | 38 to 50 ns | 24 to 32 ns | 1.31 V | 100.1 to 100.4 uA |
+| EN falling 47 ns into a wake-up, rising 100 ns later | EN at 248 ns | 43 to 55 ns | 22 to 31 ns | 1.31 V | |
+| A 20 ns EN pulse in sleep, then a wake-up 1 us later | EN at 1.12 us | 43 to 55 ns | 23 to 32 ns | 1.22 V | |
+| EN with a 1 us edge, reference already on | EN at 600 ns | 40 to 176 ns | 0 to 51 ns | 1.46 V at slow_hot | |
+| VCC ramping over 10 us with EN high | VCC at 5.1 us | 3.8 to 4.2 us | 4.94 us | 1.22 V | |
 
-Ic1 here is I(Le) - I(Lb), which is Q1's collector current itself. With the reference 500 ns late, Q1 waits for it and then settles as in a normal wake-up. Left on while EN is low, the reference's current flows to VSS through S2. The glitch case falls at 147 ns, when Ic1 is about half way up, and the second rise settles as a fresh wake-up. During the supply ramp Ic1 is within 2 % of its final value from about 8 us on, when VCC has reached about 1.4 V, because the mirror holds Ic1 once Q1 and Q2 have headroom. VCAS follows VCC through the divider and is within 10 mV about 60 ns before the ramp ends at 10.1 us.
+Ic1 here is I(Le) - I(Lb), which is Q1's collector current itself. With the reference 500 ns late, Q1 waits for it and then settles as in a normal wake-up. Left on while EN is low, the reference's current flows to VSS through S2. The glitch case falls at 147 ns, when Ic1 is about half way up, and the second rise settles as a fresh wake-up. The 20 ns pulse in sleep leaves MID at 0.19 to 0.41 V, since nothing discharges it while Q1 and Q2 are off, and the wake-up that follows settles within 55 ns, as a normal wake-up does. During the supply ramp Ic1 is within 2 % of its final value from about 9 us on, when VCC has reached about 1.6 V. VCAS follows VCC through the divider and is within 10 mV about 60 ns before the ramp ends at 10.1 us.
 
-The slow EN edge is the one case that fails. With the reference already on, a 1 us edge lets S2 release the mirror while S3 is still weak and VCAS is near 0.6 V, so Q1 pulls MID low and Q2 conducts with 1.66 V across it at slow_hot (1.70 V with a 3 us edge). A 300 ns edge gives 1.22 V, and turning the reference on after EN has crossed half of VCC gives 1.12 V even with the 1 us edge. Hence the 300 ns limit above, or else the reference must follow EN.
+With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), counted from EN's 50 % point and so still within the edge. Q2's largest Vce while it conducts is 1.46 V at slow_hot, within the 1.6 V of the vce2 rows. On the earlier core, whose Qref was fed straight from IREF, the same edge gave 1.66 V (doc/notes/en-slow-edge.md). Edges slower than 1 us have not been run on this core, hence the limit above.
 
 ## Electrical characteristics
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 | 14.13 | 13.76 | 11.94 | 15.27 | 13.87 | dB |
-| Noise figure at 5.8 GHz | at most 3.8 | 1.70 | 1.63 | 2.46 | 1.23 | 1.84 | dB |
-| S11, worst from 5.725 to 5.850 GHz | at most -9 | -24.2 | -31.3 | -17.1 | -15.6 | -19.4 | dB |
-| S22, worst from 5.725 to 5.850 GHz | at most -10 | -19.9 | -11.6 | -11.2 | -10.8 | -10.9 | dB |
-| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.06 | 13.63 | 11.81 | 15.28 | 13.87 | dB |
-| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +2.2 | +0.0 | -0.9 | +0.0 | -0.0 | dBm |
-| IIP3, same tones, model | at least -12 | +2.4 | +0.4 | -0.6 | +0.3 | +0.2 | dBm |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.69 | 2.98 | 4.16 | 1.72 | 2.44 | |
-| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.950 | 0.946 | 0.945 | 0.953 | 0.954 | |
-| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.88 | 1.76 | 1.87 | 1.75 | 1.97 | |
-| Ic1 | 2.9 to 3.9 | 3.42 | 3.38 | 3.21 | 3.52 | 3.49 | mA |
+| S21 at 5.8 GHz | at least 11 | 14.75 | 14.81 | 12.55 | 16.11 | 14.23 | dB |
+| Noise figure at 5.8 GHz | at most 3.8 | 1.54 | 1.37 | 2.27 | 1.07 | 1.80 | dB |
+| S11, worst from 5.725 to 5.850 GHz | at most -9 | -18.5 | -21.9 | -21.2 | -13.2 | -15.5 | dB |
+| S22, worst from 5.725 to 5.850 GHz | at most -10 | -20.7 | -13.2 | -12.1 | -11.1 | -13.6 | dB |
+| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.68 | 14.69 | 12.44 | 16.09 | 14.21 | dB |
+| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +2.6 | +0.4 | -0.3 | -0.1 | +0.1 | dBm |
+| IIP3, same tones, model | at least -12 | +2.8 | +0.9 | +0.0 | +0.0 | +0.2 | dBm |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.80 | 2.85 | 4.08 | 1.67 | 2.81 | |
+| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.949 | 0.946 | 0.942 | 0.951 | 0.952 | |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.66 | 1.54 | 1.73 | 1.47 | 1.82 | |
+| Ic1 | 2.9 to 3.9 | 3.40 | 3.34 | 3.31 | 3.47 | 3.45 | mA |
 | Vce1 | at least 0.45 | 0.62 | 0.50 | 0.58 | 0.67 | 0.76 | V |
 | Vce2, peak with the -40 dBm tone | at most 1.6 | 1.21 | 1.24 | 1.15 | 1.26 | 1.16 | V |
-| IREF pin, highest waking | at most 1.2 | 0.80 | 0.85 | 0.76 | 0.83 | 0.73 | V |
-| Q of the VCC bond against the decoupling | at most 5 | 1.25 | 1.26 | 1.27 | 1.27 | 1.29 | |
-| Active power, reference included | at most 10 | 6.60 | | | | | mW |
-| Supply current asleep | at most 2 uA | | | | | 0.51 | nA |
+| IREF pin, highest waking | at most 1.2 | 0.92 | 0.99 | 0.95 | 0.88 | 0.84 | V |
+| Q of the VCC bond against the decoupling | at most 5 | 1.25 | 1.27 | 1.27 | 1.27 | 1.29 | |
+| Active power, reference included | at most 10 | 8.12 | | | | | mW |
+| Supply current asleep | at most 2 uA | | | | | 1.30 | nA |
 
-Over 10 mismatch seeds at tt, S21 is 13.62 dB at worst and the active power 8.19 mW at worst (rows s21_mismatch and power_mismatch).
+Over mismatch, S21 is 14.56 dB at worst over 10 seeds at tt and 12.36 dB over 10 seeds at slow_hot, and the active power is 8.41 mW at worst over the 10 seeds at tt (rows s21_mismatch, s21_mismatch_slow_hot and power_mismatch). Over 30 seeds at tt Ic1 spans 3.22 to 3.59 mA, with a sigma of 2.46 % of its mean (rows ic1_mismatch and ic1_sigma). Four more sets of 30 seeds give sigmas of 2.4 to 4.1 % and Ic1 from 3.10 to 3.72 mA, and all 150 seeds together 3.3 % (`make mismatch-shares`, doc/runs/mismatch_shares.txt, extracted).
 
-The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Every bench places the LNA between 80 fF pads and 50 ohm ports, with the VCC bond of 1 nH and 0.2 ohm to a stiff supply, 50 pH of bonds on each ground, coupled by 0.3, and 10 pH shared by both. These bonds are part of the conditions. With every bond shorted, S21 reads 0.7 to 2.1 dB higher and S22 misses its limit at both slow corners (-8.7 dB at slow_hot), so a package with other bonds needs its own run (`make bonds`, doc/runs/bonds.txt, extracted). Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
+The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Every bench places the LNA between 80 fF pads and 50 ohm ports, with the VCC bond of 1 nH and 0.2 ohm to a stiff supply, 50 pH of bonds on each ground, coupled by 0.3, and 10 pH shared by both. These bonds are part of the conditions. With every bond shorted, S21 reads 0.7 to 2.0 dB higher and S22 misses its limit at both slow corners (-9.3 dB at slow_hot), so a package with other bonds needs its own run (`make bonds`, doc/runs/bonds.txt, extracted). Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
 
 ![S-parameters at tt](sparam_tt.png)
 
@@ -123,30 +123,31 @@ These four come from the sparam, noise_band, stab and wake benches at tt on the 
 
 | Figure | tt | slow_hot | Unit | Source |
 |---|---|---|---|---|
-| IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.2 | -0.9 | dBm | extracted (bench twotone) |
-| IIP3, same, from the model | +2.4 | -0.6 | dBm | model (bench model) |
-| IIP3 from the model, tones from -40 to -15 dBm a tone | +2.3 to +2.6 | -0.6 to -2.6 | dBm | model (`make linearity`) |
-| IIP3 from the model at -10 dBm a tone | +3.1 | none, the run stalls | dBm | model (`make linearity`) |
-| Input 1 dB compression point | -7.7 | -8.2 | dBm | extracted (`make linearity`) |
-| Input 1 dB compression point, from the model | none (0.89 dB down at -2 dBm) | -11.1 | dBm | model (`make linearity`) |
+| IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.6 | -0.3 | dBm | extracted (bench twotone) |
+| IIP3, same, from the model | +2.8 | +0.0 | dBm | model (bench model) |
+| IIP3 from the model, tones from -40 to -15 dBm a tone | +2.5 to +3.3 | +0.0 to -2.1 | dBm | model (`make linearity`) |
+| IIP3 from the model at -10 dBm a tone | +4.3 | none, the run stalls | dBm | model (`make linearity`) |
+| Input 1 dB compression point | -7.3 | -7.6 | dBm | extracted (`make linearity`) |
+| Input 1 dB compression point, from the model | -0.6 | -10.6 | dBm | model (`make linearity`) |
 
-slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain is only 0.89 dB down at -2 dBm and jumps by 6 dB at 0 dBm, where the model has left its range, and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
+slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain rises by 0.03 dB up to -6 dBm and its 1 dB point lies 6.7 dB above the transistors', and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
 
 ![Compression on the extracted core and the model, and two-tone products from the model, at tt](linearity_tt.png)
 
-The IIP3 depends on the tones' spacing, because VCAS carries the square of the signal back to Q1 with a time constant of about 4.8 ns. Two-tone runs at tt on the extracted core from the operating point gave +2.2 dBm with tones 10 MHz apart, -0.7 dBm 40 MHz apart and -1.3 dBm 100 MHz apart. These were scratch runs made while the model was fitted (doc/notes/model-memory.md) and are not recorded by a make target. The specification's figure is at a 10 MHz spacing.
+The IIP3 depends on the tones' spacing, because VCAS carries the square of the signal back to Q1 with a time constant of about 4 ns. `make linearity` records the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart (doc/runs/iip3_spacing.txt, extracted): +2.6, -0.4 and -1.2 dBm at tt, and -0.3, -0.8 and -0.9 dBm at slow_hot. The specification's figure is at a 10 MHz spacing.
 
 ## Sensitivities
 
 | What | Run | Result |
 |---|---|---|
-| Ic1 against Le's DC resistance, 0.2 to 0.7 ohm | `make datasheet-runs`, doc/runs/le_rdc.txt, extracted, tt, slow_cold, fast_hot | -0.28 mA per ohm (-8 % per ohm) and -0.32 dB of S21 per ohm; 3.47 to 3.33 mA at tt |
-| S21 and S22 with the drawn VSSO return (5.2 pH) | `make tank-return`, doc/runs/tank_return.txt, extracted, slow_hot | S21 11.95 dB, S22 -10.87 dB (-11.04 dB without it) |
-| S21 and S22 with 30 fF more on COLL | same run | S21 11.65 dB, S22 -7.81 dB: the tank has about 15 fF of room before S22 crosses -10 dB |
-| Q2's peak Vce with a -30 dBm tone | `make datasheet-runs`, doc/runs/func_max.txt, extracted, five corners | 1.22 to 1.36 V (fast_cold), gain within 0.02 dB of the -40 dBm figure |
-| Ic1 over 30 mismatch seeds at tt | design review R33, extracted | sigma 11 %, 2.97 to 4.34 mA |
+| Ic1 against Le's DC resistance, 0.2 to 0.7 ohm | `make datasheet-runs`, doc/runs/le_rdc.txt, extracted, tt, slow_cold, fast_hot | -0.24 to -0.34 mA per ohm (about -8 % per ohm) and -0.32 dB of S21 per ohm; 3.44 to 3.30 mA at tt |
+| S21 and S22 with the drawn VSSO return (5.2 pH) | `make tank-return`, doc/runs/tank_return.txt, extracted, slow_hot | S21 12.55 dB, S22 -11.72 dB (-11.98 dB without it) |
+| S21 and S22 with 30 fF more on COLL | same run | S21 12.34 dB, S22 -8.67 dB: the tank has about 15 fF of room before S22 crosses -10 dB |
+| Q2's peak Vce with a -30 dBm tone | `make datasheet-runs`, doc/runs/func_max.txt, extracted, five corners | 1.21 to 1.35 V (fast_cold), gain within 0.03 dB of the -40 dBm figure |
+| Ic1 over 30 mismatch seeds at tt | rows ic1_mismatch and ic1_sigma of `signoff run signoff/lna.toml`, extracted | sigma 2.46 % of the mean, 3.22 to 3.59 mA; 3.3 % over 150 seeds |
+| Where Ic1's mismatch comes from, at tt | `make mismatch-shares`, doc/runs/mismatch_shares.txt, schematic, one device at a time over 30 seeds | Qref's eight instances 54 % of the variance, Q1's twelve 36 %, the sg13_hv mirrors 7 %, the benches' reference mirror 2 % |
 
-Le's DC resistance sets Ic1 because Qref's emitter resistor copies 36 times Le's 0.35 ohm. A drawn Le with more DC resistance runs Ic1 low, and Qref's emitter resistor (XRE in ip/lna_bias.spice) should then be redrawn to 36 times the coil's measured DC resistance. The tank needs the COLL wiring kept short, since capacitance that the extraction doesn't see detunes the output.
+Le's DC resistance sets Ic1 because each of Qref's eight emitter resistors copies 36 times Le's 0.35 ohm, with each Qref emitter carrying the current of one of Q1's 36. A drawn Le with more DC resistance runs Ic1 low, and the emitter resistors (XRE1 to XRE8 in ip/lna_bias.spice) should then be redrawn to 36 times the coil's measured DC resistance. The tank needs the COLL wiring kept short, since capacitance that the extraction doesn't see detunes the output.
 
 ## Behavioural model
 
@@ -157,24 +158,24 @@ model/lna_core.va is a Verilog-A model of lna_core, compiled with OpenVAF, with 
 - a fast and a slow third-order term, each a cubic conductance and a cubic charge, and the slow term's time constant, from single-tone transients stepped on at -40, -30 and -20 dBm, each level referred to the lowest;
 - Ic1, the core's own supply current and the reference's load from the operating point, and the bias time constant from the wake transient.
 
-Its agreement with the extracted core, from `signoff sim signoff/lna.toml model` at the five corners (the bench model, which `signoff run` also runs):
+Its agreement with the extracted core, from the model bench in `signoff run signoff/lna.toml` at the five corners:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.004 | 0.004 | 0.001 | 0.002 | 0.001 | dB |
-| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.18 | +0.38 | +0.25 | +0.22 | +0.21 | dB |
-| Noise figure, model | 1.704 | 1.632 | 2.467 | 1.228 | 1.842 | dB |
-| Noise figure, transistors | 1.704 | 1.631 | 2.464 | 1.227 | 1.842 | dB |
-| Ic1 within 2 % after EN, model | 65.5 | 75.5 | 67.3 | 61.2 | 55.9 | ns |
-| Ic1 within 2 % after EN, transistors | 63.6 | 73.0 | 65.7 | 59.0 | 54.4 | ns |
-| gm at 5.8 GHz | 112.6 | 125.9 | 88.0 | 139.1 | 98.9 | mS |
-| C_T = Cin + Cex | 586 | 650 | 646 | 527 | 522 | fF |
-| Cex, from the extracted netlist | 358 | 394 | 394 | 323 | 323 | fF |
-| K = Cin/C_T | 0.389 | 0.395 | 0.390 | 0.387 | 0.382 | |
-| Time constant of the slow third-order term | 4.8 | 5.2 | 4.8 | 4.3 | 4.5 | ns |
-| Bias time constant | 16.3 | 18.7 | 16.8 | 15.1 | 13.9 | ns |
+| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.010 | 0.012 | 0.012 | 0.007 | 0.011 | dB |
+| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.16 | +0.40 | +0.24 | +0.26 | +0.24 | dB |
+| Noise figure, model | 1.535 | 1.365 | 2.266 | 1.070 | 1.798 | dB |
+| Noise figure, transistors | 1.536 | 1.366 | 2.268 | 1.070 | 1.800 | dB |
+| Ic1 within 2 % after EN, model | 50.4 | 56.7 | 51.5 | 46.9 | 44.5 | ns |
+| Ic1 within 2 % after EN, transistors | 49.0 | 55.2 | 50.0 | 45.5 | 43.0 | ns |
+| gm at 5.8 GHz | 112.1 | 125.1 | 90.7 | 137.5 | 98.3 | mS |
+| C_T = Cin + Cex | 510 | 567 | 564 | 458 | 453 | fF |
+| Cex, from the extracted netlist | 280 | 307 | 307 | 252 | 252 | fF |
+| K = Cin/C_T | 0.452 | 0.458 | 0.455 | 0.450 | 0.444 | |
+| Time constant of the slow third-order term | 4.1 | 4.6 | 3.9 | 3.7 | 3.6 | ns |
+| Bias time constant | 12.5 | 14.1 | 12.8 | 11.6 | 11.0 | ns |
 
-The model's noise figure reads at most 0.003 dB above the transistors' (at slow_hot). It read 0.03 to 0.04 dB high while LBIN's noise was a source of its own to VSS, because part of that noise is the thermal noise of Cbin's series resistance, which lies between RFIN and LBIN (doc/notes/model-noise.md). The model's wake-up is 1.5 to 2.5 ns slow, because one time constant stands in for a delay followed by a rise.
+The model's noise figure reads within 0.002 dB of the transistors', and below them. It read 0.03 to 0.04 dB high while LBIN's noise was a source of its own to VSS, because part of that noise is the thermal noise of Cbin's series resistance, which lies between RFIN and LBIN (doc/notes/model-noise.md). The model's wake-up is about 1.5 ns slow, because one time constant stands in for a delay followed by a rise.
 
 The model carries its linear part exactly at 5.8 GHz only. Away from the band its admittances are those of fixed conductances and capacitances, so it is not a model for stability or out-of-band work. Its noise is white, with the correlation fitted at 5.8 GHz. The bias follows EN with one time constant and does not model the power-down state or the out-of-sequence cases. Above about -10 dBm of input the model leaves its range (see Linearity), so it is a model for the small-signal gain, noise and third-order products, not for blocking or saturation.
 
@@ -215,7 +216,7 @@ make model-card CORNER=tt
 ngspice -b model/example.sp
 ```
 
-For another corner, change tt in the card's path. `make model-example CORNER=tt` does that, runs the deck and the sparam bench at the same corner, and records both (doc/runs/model_example.txt). At tt the example prints 14.132 dB against the bench's 14.128 dB on the extracted core. The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
+For another corner, change tt in the card's path. `make model-example CORNER=tt` does that, runs the deck and the sparam bench at the same corner, and records both (doc/runs/model_example.txt). At tt the example prints 14.760 dB against the bench's 14.750 dB on the extracted core. The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
 
 ## What the chip provides
 

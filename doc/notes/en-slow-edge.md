@@ -11,3 +11,7 @@ EN drives one inverter, whose output ENB releases S2 (the short across the mirro
 ## Fix
 
 No change to the circuit. The datasheet limits EN's rise time to 300 ns (10 to 90 %), where the worst corner gives 1.22 V, and says that with a slower EN the reference must come on after EN has crossed half of VCC. Turning the reference on at EN's 50 % point gave 1.124 V with the 1 us edge at slow_hot. A Schmitt input on EN, or a second inverter to sharpen ENB, would remove the limit, and is the first change to make if the EN driver can't meet it.
+
+## Since the mirror was resized
+
+With the sg13_hv mirror that now feeds Qref, the same bench gives at most 1.46 V at slow_hot with the 1 us edge, and 1.12 to 1.36 V at the other corners (`make sequence`, doc/runs/sequence.txt, extracted). S4 holds the pmos mirror's gate at VCC until EN comes within a threshold of VCC, so Qref gets its current late in the edge, when S3 is already well on. The datasheet's limit on EN's rise time is now 1 us, the edge that was run. Slower edges have not been run on this core.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With Q1's mismatch down to about 2.5 % of Ic1, power over mismatch left room for more bias, which buys gain at slow_hot. XMP2 was given 33 unit fingers instead of 31 (a mirror ratio of 8.25 against 7.75, 6.5 % more current). On the extracted core, over 30 seeds at each corner, S21 at slow_hot rose from 12.36 to 12.59 dB at worst and the active power at tt reached 9.19 mW at worst, but Ic1 at tt spanned 3.45 to 3.94 mA, above the 3.9 mA top of its window (`signoff sim signoff/lna.toml sparam wake --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 30`).
+With Ic1's mismatch down to about 2.5 % of its mean over the rows' 30 seeds, power over mismatch left room for more bias, which buys gain at slow_hot. XMP2 was given 33 unit fingers instead of 31 (a mirror ratio of 8.25 against 7.75, 6.5 % more current). On the extracted core, over 30 seeds at each corner, S21 at slow_hot rose from 12.36 to 12.59 dB at worst and the active power at tt reached 9.19 mW at worst, but Ic1 at tt spanned 3.45 to 3.94 mA, above the 3.9 mA top of its window (`signoff sim signoff/lna.toml sparam wake --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 30`).
 
 ## Cause
 
