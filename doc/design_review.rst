@@ -339,7 +339,7 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
      - On a clean clone ``make sim`` ran the benches before the core's GDS existed, so every row failed.
      - serious
      - Every make target that simulates builds the layout first.
-     - ``make sim`` on a clean clone with an empty HOME, after the README's install line.
+     - ``make sim`` on a clean clone with an empty HOME, after the README's install line, which built the layout, ran the benches at tt and printed every row met in about 10 minutes.
    * - R47
      - The coils' loss didn't follow temperature, so slow_hot read optimistic. With the aluminium's coefficient S21 at slow_hot fell from 11.94 to 11.50 dB and NF rose from 2.46 to 2.59 dB, and the output tank sat off centre.
      - serious
