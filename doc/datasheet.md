@@ -64,7 +64,7 @@ The figure comes from the wake and pdown benches at tt on the extracted core (`m
 | fast_cold | 45.5 ns | 22.5 ns | 1.22 / 1.29 V | |
 | fast_hot | 43.0 ns | 22.8 ns | 1.12 / 1.25 V | 1.30 nA |
 
-These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. About 5 ns after EN rises, Q2 charges MID through its own emitter, at about 11 uA (0.3 % of its active current) and up to 1.62 V at fast_hot for a few nanoseconds. That is below the 1 % threshold and is stated here for the reliability review.
+These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. In the first 7 ns after EN rises, Q2 charges MID through its own emitter, at up to 12 uA (0.35 % of its active current) with up to 1.63 V across it at fast_hot (the wake bench at fast_hot, rerun with Q2's current and Vce written out). That is below the 1 % threshold and is stated here for the reliability review.
 
 ### Out of sequence
 
