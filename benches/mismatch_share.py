@@ -378,12 +378,11 @@ def row(cells, widths):
     return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
 
-def table(runs, reference, single):
-    variances = {run.label: run.stats["ic1_ma"]["sigma"] ** 2 for run in runs if run.stats}
+def table(runs, reference, variances, single_variances):
     total = variances.get(reference.label, 0.0)
     of_total = shares(variances, total) if total > 0 else {}
-    summed = sum(variances[run.label] for run in single if run.stats)
-    of_sum = shares({run.label: variances[run.label] for run in single if run.stats}, summed) if summed > 0 else {}
+    summed = sum(single_variances.values())
+    of_sum = shares(single_variances, summed) if summed > 0 else {}
     lines = [["Run", "Device", "Ic1 mean", "sigma", "sigma/mean", "min", "max", "share", "of sum", "S21 mean",
               "S21 sigma"],
              ["", "", "mA", "mA", "%", "mA", "mA", "%", "%", "dB", "dB"]]
@@ -439,10 +438,11 @@ def record(runs, reference, single, schematic, extracted, outside, arguments, sa
     if outside:
         lines += [f"The outside row holds the benches' own kit devices ({', '.join(outside)}), which are "
                   "off in every other single-device row."]
-    lines += [""] + table(runs, reference, single)
+    variances = {run.label: run.stats["ic1_ma"]["sigma"] ** 2 for run in runs if run.stats}
+    single_variances = {run.label: variances[run.label] for run in single if run.stats}
+    summed = sum(single_variances.values())
+    lines += [""] + table(runs, reference, variances, single_variances)
 
-    variances = {run.label: run.stats["ic1_ma"]["sigma"] ** 2 for run in single if run.stats}
-    summed = sum(variances.values())
     lines.append("")
     if reference.stats and summed > 0:
         lines.append(f"The single-device variances add up to "
@@ -458,8 +458,8 @@ def record(runs, reference, single, schematic, extracted, outside, arguments, sa
                      f"({100 * together['sigma'] / together['mean']:.2f} % of the mean), and the single-device "
                      f"variances add up to {100 * summed / together['sigma'] ** 2:.1f} % of its variance.")
     if summed > 0:
-        top = largest(variances)
-        lines.append(f"Largest share: {top} ({100 * variances[top] / summed:.1f} % of the sum).")
+        top = largest(single_variances)
+        lines.append(f"Largest share: {top} ({100 * single_variances[top] / summed:.1f} % of the sum).")
 
     failed = [run.label for run in runs if run.error]
     lines += ["", f"Failed: {', '.join(failed)}." if failed else "Every run passed."]
