@@ -1,4 +1,4 @@
-"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,sequence,twotone,tone} RAW ..."""
+"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,sequence,twotone,tone,envelope} RAW ..."""
 
 import argparse
 import re
@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from .envelope import switch_transition
 from .noise import noise_density_v2, noise_figure_db, noise_figure_from_input_db
 from .raw import find_plot, read_raw
 from .sequence import largest_while_conducting, last_rising_edge, settle_times, sleep_current
@@ -114,6 +115,15 @@ def run_tone(args):
     report("gain_db", transducer_gain_db(out, emf))
 
 
+def run_envelope(args):
+    plot = find_plot(read_raw(args.raw), ["time", args.out, args.event])
+    figures = switch_transition(plot["time"], plot[args.out], plot[args.event], args.freq,
+                                args.edge == "rise", args.band_db, args.final_window,
+                                args.before_window, args.cycles)
+    for name, value in figures.items():
+        report(name, value)
+
+
 def run_twotone(args):
     if len(args.raw) > 2:
         raise ValueError("give one raw file, or two at rising tone levels")
@@ -201,6 +211,18 @@ def parser():
     tone.add_argument("--from", dest="t_from", type=float, required=True)
     tone.add_argument("--to", dest="t_to", type=float, required=True)
     tone.set_defaults(run=run_tone)
+
+    envelope = commands.add_parser("envelope", help="settling and overshoot of a tone across one control edge")
+    envelope.add_argument("raw")
+    envelope.add_argument("--out", required=True)
+    envelope.add_argument("--event", required=True, help="the control signal, crossing its 50 %% level once")
+    envelope.add_argument("--freq", type=float, required=True)
+    envelope.add_argument("--edge", choices=["rise", "fall"], required=True)
+    envelope.add_argument("--band-db", type=float, default=0.5)
+    envelope.add_argument("--final-window", type=float, required=True)
+    envelope.add_argument("--before-window", type=float, required=True)
+    envelope.add_argument("--cycles", type=int, default=2, help="cycles in each envelope window")
+    envelope.set_defaults(run=run_envelope)
 
     return top
 

@@ -14,6 +14,7 @@ The raw reader accepts binary and ASCII raw files with any number of plots. A co
 | `settle RAW --signal S --en EN (--band-rel R \| --band-abs B) --name N [--final-window W]` | one plot with `time`, S and EN | N, in ns |
 | `tone RAW --out V --emf E --freq F --from T1 --to T2` | one plot with `time`, V and E | `gain_db` |
 | `sequence RAW --event E --current I --vcas V --vce2 C --ic2 Q [--supply S --sleep-from T1 --sleep-to T2]` | one plot with `time` and the named vectors | `event_ns`, `ic_settle_ns` (within 2 %), `vcas_settle_ns` (within 10 mV), `settle_ns`, `vce2_max_v` (while Q2 carries more than 1 % of its active current), and `idd_sleep_ua` with `--supply` |
+| `envelope RAW --out V --event E --freq F --edge rise\|fall --final-window W --before-window W2 [--band-db B] [--cycles N]` | one plot with `time`, V and E | `event_ns`, `before_dbv`, `after_dbv`, `settle_ns` (within B, 0.5 dB by default), `peak_over_db` |
 
 Vector names are matched without regard to case.
 
@@ -83,6 +84,27 @@ tran 1p 1.05u 0 8p
 write tone.raw v(out) v(emf)
 .endc
 ```
+
+### envelope
+
+This command times the bypass switch. The bench drives a tone at `--freq` into the LNA and moves the control input (BYP) once during the transient, and we read how the output tone's amplitude moves from one settled level to the other. The event is timed where E crosses halfway between its first and its last value. It must cross exactly once and in the direction of `--edge` (`rise` for gain to bypass, `fall` for bypass to gain), otherwise the command fails.
+
+The amplitude against time is the tone's amplitude over windows of `--cycles` whole cycles (2 by default), stepped by an eighth of a cycle and placed at the window centres. The final level is the amplitude over the whole cycles of the last `--final-window` seconds, which must begin after the event. The level before is read over the whole cycles of `--before-window` seconds that end at the event. The figures are:
+
+| figure | meaning |
+| --- | --- |
+| `event_ns` | time of the event crossing |
+| `before_dbv`, `after_dbv` | 20 log10 of the tone amplitude in volts before the event and over the final window |
+| `settle_ns` | time from the event to the last instant the amplitude is more than B dB from the final level, interpolated between window centres |
+| `peak_over_db` | largest amplitude from the event to the end, in dB above the larger of the two levels |
+
+The command fails if the amplitude is still outside the band at the end of the record. For a 10 ns final window, a bench calls, for example:
+
+```
+python3 -m meas envelope byp.raw --out "v(out)" --event "v(byp)" --freq 5.8e9 --edge rise --final-window 10e-9 --before-window 10e-9
+```
+
+A switch without overshoot from gain to bypass reads a `peak_over_db` slightly below 0, because the window centred on the event already holds part of the lower level. For a 20 dB step with a 2 ns time constant and two-cycle windows it reads -0.15 dB. Anything at the output that moves fast within a window also reads as tone. A slope of s V/s reads as an amplitude of s / (pi F), so a kick of 50 mV/ns from the switch reads as 2.7 mV at 5.8 GHz.
 
 ## Notes on ngspice raw files
 
