@@ -47,7 +47,7 @@ ground: layout
 	$(call record,ground_returns.txt,sparam and stab with 50 to 150 pH on each ground$(comma) coupled by 0$(comma) 0.3 or 0.5$(comma) and 25 pH shared,signoff/lna.toml,sparam stab --at lground=50p$(comma)100p$(comma)150p --at kground=0$(comma)0.3$(comma)0.5 --at lshared=25p)
 
 iip3-transistor: layout
-	$(call record,iip3_transistor.txt,two tones of -35 and -29 dBm at 5.80 and 5.81 GHz,signoff/lna.toml,twotone)
+	$(call record,iip3_transistor.txt,two tones of -35 and -29 dBm at 5.80 and 5.81 GHz,benches/records.toml,twotone)
 
 # each block's shortest bench once at the crossings of the specification's ranges
 crossings: layout

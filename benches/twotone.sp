@@ -3,20 +3,14 @@
 .include ip/lna.spice
 .include benches/rig.spice
 
-* supply, ground, enable and reference
-VBOARD BOARD 0 {vdd}
-XSUP BOARD VCC rig_supply
-XGND VSS VSSO rig_ground
-VEN ENSRC 0 PULSE(0 {vdd} 20n 2n 2n 10 20)
-REN ENSRC EN 1k
-VON ON 0 PULSE(0 1 20n 10n 10n 10 20)
-XREF BOARD IREFM ON rig_reference
-VIREF IREFM IREF 0
+* supply, ground, EN held high and the reference on
+XRIG VCC VSS VSSO EN IREF rig_awake
 
 * Each tone is -35 dBm available from 50 ohm (11.25 mV of EMF), then 6 dB more for the
-* slope of the third-order product. The tones ramp on from 0.4 us, once Ic1 has settled.
+* slope of the third-order product. The run starts from the operating point, so the
+* tones ramp on over 50 ns from t = 0 and the window is 0.15 to 0.25 us.
 .param amp=11.247m f2=5.81e9
-BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin({6.2831853*f2}*time))*min(1, max(0, (time - 0.4u)/50n))
+BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin({6.2831853*f2}*time))*min(1, time/50n)
 RSRC EMF IN 50
 RLOAD OUT 0 50
 XPADI IN VSS rig_pad
@@ -30,10 +24,10 @@ XDUT IN OUT VCC VSS VSSO EN IREF lna
 * leaves a floor near -70 dBm, and the third-order slope reads under 1. Newton's
 * default vntol of 1 uV is a tenth of the product's amplitude, so it is 10 nV.
 save v(emf) v(out)
-tran 1n 0.6u 0 2p
+tran 1n 0.25u 0 2p
 write twotone_low.raw v(emf) v(out)
 alterparam amp=22.494m
 reset
-tran 1n 0.6u 0 2p
+tran 1n 0.25u 0 2p
 write twotone_high.raw v(emf) v(out)
 .endc

@@ -33,7 +33,7 @@ TROUBLE = re.compile(r"error|abort|timestep too small|singular matrix|no such|un
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 GM_STEP = 1e-3
 TAU_CHARGE = 1e-12
-TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.5e-6, t_to=0.6e-6)
+TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.15e-6, t_to=0.25e-6)
 COMPRESSION_WINDOW = (100e-9, 150e-9)
 RAMP = 0.5e-9
 STEP_WINDOW_CYCLES = 5
@@ -455,14 +455,21 @@ def setup():
     return Runner(folder, header, osdi), [str(netlist)], [str(coils), str(card)], card, blocks
 
 
-def fit_model(runner, transistors, model, card, blocks):
-    """Fit every parameter from the drawn core at this corner and write the model card."""
-    found = {}
+def fit_linear(runner, transistors, card, blocks):
+    """Fit the small-signal, noise and bias parameters at this corner and write a card without
+    third-order terms."""
     ys, noise, figures = fixture(runner, transistors, "transistors_fixture")
-    y = ys[5.8e9]
-    found.update(y=y, noise=noise)
+    found = dict(y=ys[5.8e9], noise=noise)
     found["cex"] = cex_capacitance(runner, cex_line(blocks["lna_core"]), [])
     found["settle"] = wake_settle(runner, transistors, "transistors_wake")
+    parameters = linear_parameters(ys, noise, figures, found["settle"])
+    model_card(parameters, card, card_heading(transistors[0]))
+    return parameters, found
+
+
+def fit_model(runner, transistors, model, card, blocks):
+    """Fit every parameter from the drawn core at this corner and write the model card."""
+    parameters, found = fit_linear(runner, transistors, card, blocks)
     amplitudes, gains, step_times, step_kappas = compression_gains(runner, transistors,
                                                                   "transistors_compress")
     found["gains"] = gains
@@ -470,10 +477,8 @@ def fit_model(runner, transistors, model, card, blocks):
     fast, slow, tau_envelope, found["misfit"] = fit.memory_fit(step_times, step_kappas, ENVELOPE_TAUS)
     found.update(fast=fast, slow=slow)
 
-    # linear part, then the third-order terms from the model's own sensitivity of gain to gm
-    parameters = linear_parameters(ys, noise, figures, found["settle"])
+    # the third-order terms from the model's own sensitivity of gain to gm
     heading = card_heading(transistors[0])
-    model_card(parameters, card, heading)
     gain, vbe = drive(runner, model, "model_drive")
     model_card(dict(parameters, gm1=parameters["gm1"] * (1 + GM_STEP)), card, heading)
     gain_stepped, _ = drive(runner, model, "model_drive_stepped")
@@ -556,6 +561,20 @@ def main():
     report_parameters(parameters, found)
 
 
+def main_linear():
+    """The small-signal model alone, against the transistors' S21: a short run that still fits
+    the model to the drawn core, for a fault that moves the model's bias."""
+    runner, transistors, model, card, blocks = setup()
+    parameters, found = fit_linear(runner, transistors, card, blocks)
+    s21_transistors = s21_db(runner, transistors, "transistors_sparam")
+    s21_model = s21_db(runner, model, "model_sparam")
+    report("ic1_ma", parameters["ic1"] * 1e3)
+    report("s21_err_db", abs(s21_model - s21_transistors))
+    report("s21_model_db", s21_model)
+    report("s21_transistor_db", s21_transistors)
+    report("tau_ns", parameters["tau"] * 1e9)
+
+
 def run(entry):
     try:
         entry()
@@ -565,4 +584,9 @@ def run(entry):
 
 
 if __name__ == "__main__":
-    run(main)
+    entries = {(): main, ("linear",): main_linear}
+    arguments = tuple(sys.argv[1:])
+    if arguments not in entries:
+        print(f"model bench: usage: python3 -m model.bench [linear], not {' '.join(arguments)}", file=sys.stderr)
+        sys.exit(2)
+    run(entries[arguments])

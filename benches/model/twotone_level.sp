@@ -1,18 +1,13 @@
-* twotone_level: the twotone bench at one level; the model bench sets amp, the peak EMF a tone
+* twotone_level: two tones at 5.80 and 5.81 GHz through the LNA, awake from its operating point; the model bench sets amp, the peak EMF a tone
 .include ip/lna.spice
 .include benches/rig.spice
 
-* supply, ground, enable and reference as in the twotone bench
-VBOARD BOARD 0 {vdd}
-XSUP BOARD VCC rig_supply
-XGND VSS VSSO rig_ground
-VEN ENSRC 0 PULSE(0 {vdd} 20n 2n 2n 10 20)
-REN ENSRC EN 1k
-VON ON 0 PULSE(0 1 20n 10n 10n 10 20)
-XREF BOARD IREFM ON rig_reference
-VIREF IREFM IREF 0
+* supply, ground, EN held high and the reference on
+XRIG VCC VSS VSSO EN IREF rig_awake
 
-BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, max(0, (time - 0.4u)/50n))
+* The run starts from the operating point, so the tones ramp on over 50 ns from
+* t = 0 and the window is 0.15 to 0.25 us, once VCAS's envelope has settled.
+BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, time/50n)
 RSRC EMF IN 50
 RLOAD OUT 0 50
 XPADI IN VSS rig_pad
@@ -24,6 +19,6 @@ XDUT IN OUT VCC VSS VSSO EN IREF lna
 .control
 set num_threads=1
 save v(emf) v(out)
-tran 1n 0.6u 0 2p
+tran 1n 0.25u 0 2p
 write twotone.raw v(emf) v(out)
 .endc
