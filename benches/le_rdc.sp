@@ -7,7 +7,7 @@
 .param le_rdc=0.35
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 * ports through the pads
 V1 IN 0 dc 0 ac 1 portnum 1 z0 50

@@ -4,7 +4,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 * 50 ohm source and load, both noiseless, so that only the LNA's own noise is counted
 VEMF EMF 0 dc 0 ac 1
@@ -13,7 +13,7 @@ RLOAD OUT 0 50 noisy=0
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .control
 op

@@ -33,14 +33,18 @@ XMA DIODE DIODE VCC VCC sg13_hv_pmos w=20u l=1u ng=2
 XMB IREF DIODE VCC VCC sg13_hv_pmos w=20u l=1u ng=2
 .ends rig_reference
 
-* Supply, grounds, EN held high through 1 kohm and the reference on: the
-* fixture of every bench that runs the LNA awake from its operating point
-.subckt rig_awake VCC VSS VSSO EN IREF
+* Supply, grounds, EN held high and BYP at byp times VCC, each through 1 kohm:
+* the fixture of every bench that runs the LNA from its operating point, in gain
+* mode (byp = 0) or in bypass (byp = 1). The reference is on only in gain mode.
+.param byp=0
+.subckt rig_awake VCC VSS VSSO EN BYP IREF
 VBOARD BOARD 0 {vdd}
 XSUP BOARD VCC rig_supply
 XGND VSS VSSO rig_ground
 VEN ENSRC 0 {vdd}
 REN ENSRC EN 1k
-VON ON 0 1
+VBYP BYPSRC 0 {byp*vdd}
+RBYP BYPSRC BYP 1k
+VON ON 0 {1 - byp}
 XREF BOARD IREF ON rig_reference
 .ends rig_awake

@@ -12,6 +12,8 @@ XGND VSS VSSO rig_ground
 * too early, because Q1 only starts to conduct about 37 ns after EN rises.
 VEN ENSRC 0 PWL(0 0 100n 0 102n {vdd} 147n {vdd} 149n 0 247n 0 249n {vdd})
 REN ENSRC EN 1k
+VBYP BYPSRC 0 0
+RBYP BYPSRC BYP 1k
 VON ON 0 PWL(0 0 100n 0 110n 1 147n 1 157n 0 247n 0 257n 1)
 XREF BOARD IREFM ON rig_reference
 VIREF IREFM IREF 0
@@ -22,7 +24,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .options method=gear reltol=1e-4
 .control

@@ -9,6 +9,8 @@ XSUP BOARD VCC rig_supply
 XGND VSS VSSO rig_ground
 VEN ENSRC 0 PULSE(0 {vdd} 100n 1u 2n 10 20)
 REN ENSRC EN 1k
+VBYP BYPSRC 0 0
+RBYP BYPSRC BYP 1k
 VON ON 0 PULSE(0 1 100n 10n 10n 10 20)
 XREF BOARD IREFM ON rig_reference
 VIREF IREFM IREF 0
@@ -19,7 +21,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .options method=gear reltol=1e-4
 .control

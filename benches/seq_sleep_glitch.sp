@@ -12,6 +12,8 @@ XGND VSS VSSO rig_ground
 * starts from that state rather than from a discharged core.
 VEN ENSRC 0 PWL(0 0 100n 0 102n {vdd} 120n {vdd} 122n 0 1120n 0 1122n {vdd})
 REN ENSRC EN 1k
+VBYP BYPSRC 0 0
+RBYP BYPSRC BYP 1k
 VON ON 0 PWL(0 0 100n 0 110n 1 120n 1 130n 0 1120n 0 1130n 1)
 XREF BOARD IREFM ON rig_reference
 VIREF IREFM IREF 0
@@ -22,7 +24,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .options method=gear reltol=1e-4
 .control

@@ -10,6 +10,7 @@ VBOARD BOARD 0 PWL(0 0 100n 0 10.1u {vdd})
 XSUP BOARD VCC rig_supply
 XGND VSS VSSO rig_ground
 REN BOARD EN 1k
+RBYP BYP 0 1k
 VON ON 0 1
 XREF BOARD IREFM ON rig_reference
 VIREF IREFM IREF 0
@@ -20,7 +21,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .options method=gear reltol=1e-4
 .control

@@ -4,7 +4,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 * ports through the pads
 V1 IN 0 dc 0 ac 1 portnum 1 z0 50
@@ -12,7 +12,7 @@ V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .control
 op

@@ -4,7 +4,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 * 50 ohm terminations through the pads
 RSRC IN 0 50
@@ -12,7 +12,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 * 1 A of AC current into the die's VCC reads the supply impedance in ohm
 IPROBE 0 VCC dc 0 ac 1

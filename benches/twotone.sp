@@ -4,7 +4,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 * Each tone is -35 dBm available from 50 ohm (11.25 mV of EMF), then 6 dB more for the
 * slope of the third-order product. The run starts from the operating point, so the
@@ -16,7 +16,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .options method=gear reltol=1e-4 vntol=1e-8
 .control

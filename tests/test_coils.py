@@ -95,5 +95,6 @@ def test_coil_loss_follows_the_aluminium(impedances, name, temperature):
     assert impedance.imag == pytest.approx(cold_impedance.imag, rel=0.01)
 
 
-def test_tank_bench_has_the_coils_of_lna():
-    assert coil_lines(ROOT / "benches" / "tank.sp") == coil_lines()
+@pytest.mark.parametrize("bench", ["tank.sp", "core_bias.sp"])
+def test_bench_has_the_coils_of_lna(bench):
+    assert coil_lines(ROOT / "benches" / bench) == coil_lines()

@@ -3,7 +3,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 BEMF EMF 0 V = {amp}*sin(3.6442474e10*time)*min(1, time/0.5n)
 RSRC EMF IN 50
@@ -11,7 +11,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 * Near -40 dBm the compression is under 0.001 dB, below the integration error of
 * free steps, so every level runs on the same 2 ps step and is referred to the lowest.

@@ -3,7 +3,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 VEMF EMF 0 dc 0 ac 1
 RSRC EMF IN 50
@@ -11,7 +11,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .control
 set num_threads=1

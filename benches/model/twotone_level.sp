@@ -3,7 +3,7 @@
 .include benches/rig.spice
 
 * supply, ground, EN held high and the reference on
-XRIG VCC VSS VSSO EN IREF rig_awake
+XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
 * The run starts from the operating point, so the tones ramp on over 50 ns from
 * t = 0 and the window is 0.15 to 0.25 us, once VCAS's envelope has settled.
@@ -13,7 +13,7 @@ RLOAD OUT 0 50
 XPADI IN VSS rig_pad
 XPADO OUT VSS rig_pad
 
-XDUT IN OUT VCC VSS VSSO EN IREF lna
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .options method=gear reltol=1e-4 vntol=1e-8
 .control

@@ -1,0 +1,37 @@
+* byp_tone: a -30 dBm tone at 5.8 GHz through one edge of BYP at 0.1 us, from that mode's operating point
+.include ip/lna_core.spice
+.include ip/lna.spice
+.include benches/rig.spice
+
+* edge = 1 for BYP rising (gain to bypass), 0 for BYP falling (bypass to gain)
+.param edge=1
+
+* supply, ground and EN held high; the reference is on only while BYP is low
+VBOARD BOARD 0 {vdd}
+XSUP BOARD VCC rig_supply
+XGND VSS VSSO rig_ground
+VEN ENSRC 0 {vdd}
+REN ENSRC EN 1k
+VBYP BYPSRC 0 PULSE({(1 - edge)*vdd} {edge*vdd} 0.1u 2n 2n 1 2)
+RBYP BYPSRC BYP 1k
+VON ON 0 PULSE({edge} {1 - edge} 0.1u 10n 10n 1 2)
+XREF BOARD IREFM ON rig_reference
+VIREF IREFM IREF 0
+
+* -30 dBm available from 50 ohm is 20 mV of EMF, ramped on over 20 ns
+BEMF EMF 0 V = 20m*sin(3.6442474e10*time)*min(1, time/20n)
+RSRC EMF IN 50
+RLOAD OUT 0 50
+XPADI IN VSS rig_pad
+XPADO OUT VSS rig_pad
+
+XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
+
+* A step limit of a twentieth of the tone's period keeps each cycle's amplitude
+* within a few hundredths of a dB.
+.options method=gear reltol=1e-4 trtol=1
+.control
+save v(out) v(byp) v(emf)
+tran 1n 0.45u 0 8.6p
+write byp_tone.raw v(out) v(byp) v(emf)
+.endc
