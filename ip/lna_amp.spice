@@ -20,7 +20,9 @@ XQ1L MID BASE EMIT VSS npn13G2 Nx=3
 * Cex: C_T = Cin + Cex near 510 fF puts X_CT near 54 ohm at 5.8 GHz. Cin of Q1
 * is about 230 fF at 3.4 mA, so K = Cin/C_T is near 0.45. A 15.4 um Cex (K near
 * 0.39) gave 0.7 dB less S21 and more NF at slow_hot for 0.5 dB more IIP3.
-XCEX BASE EMIT cap_cmim w=13.6u l=13.6u
+* 12.8 um: 31 fF less than the 13.6 um it was, for the bypass detune switch's
+* off capacitance beside it
+XCEX BASE EMIT cap_cmim w=12.8u l=12.8u
 
 * Q2, 2 x Nx=10
 XQ2A COLL VCAS MID VSS npn13G2 Nx=10

@@ -13,7 +13,8 @@ XCBOUT TAP RFOUT cap_cmim w=36u l=36u
 * Cm tunes the whole output coil to 5.8 GHz. Its series resistor damps the
 * L1-Cm series resonance near 8 GHz. Both return to VSSO, so the tank's
 * current stays off the bonds that close Q1's input loop.
-XCM COLL CMB cap_cmim w=16.8u l=16.8u
+* 15.4 um centres the tank between the cap corners with the parting switch in
+XCM COLL CMB cap_cmim w=15.4u l=15.4u
 XRCM CMB VSSO VSS rppd w=40u l=0.5u
 
 * Cdd with a damping branch, so the 1 nH bond wire against Cdd has a Q under 5.

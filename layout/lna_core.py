@@ -7,12 +7,12 @@ import klayout.db as db
 Q1_COUNT, Q1_EMITTERS = 12, 3           # XQ1A..XQ1L
 QREF_COUNT, QREF_EMITTERS = 8, 1        # XQREF1..XQREF8
 Q2_EMITTERS = 10                        # XQ2A, XQ2B
-CEX_W, CEX_L = 13.6, 13.6
+CEX_W, CEX_L = 12.8, 12.8
 CREF_W, CREF_L = 36.0, 36.0
 CCAS_W, CCAS_L = 44.0, 44.0
 CBIN_W, CBIN_L = 36.0, 36.0
 CBOUT_W, CBOUT_L = 36.0, 36.0
-CM_W, CM_L = 16.8, 16.8
+CM_W, CM_L = 15.4, 15.4
 CDD_W, CDD_L = 40.0, 40.0
 CDAMP_W, CDAMP_L = 60.0, 60.0
 RB_W, RB_L = 0.5, 17.0
