@@ -29,7 +29,7 @@ tran 1n 3u
 
 * BYP's fall is the last rising edge of its complement, from which Ic1 and VCAS
 * settle. Ic1 is I(Le) - I(Lb), which cancels Cex's charging current.
-let bypfall = {vdd} - v(byp)
+let bypfall = v(board) - v(byp)
 let ic1 = i(l.xdut.xle.l1) - i(l.xdut.xlb.l1)
 let vcas = v(xdut.xcore.vcas)
 let vce2 = v(xdut.coll) - v(xdut.xcore.mid)

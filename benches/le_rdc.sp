@@ -19,7 +19,7 @@ XPADO OUT VSS rig_pad
 XCORE IN OUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF lna_core
 XLB LBIN BASE lna_coil l=1.732n q=10 rdc=2.5
 XLE EMIT VSS lna_coil l=0.225n q=7 rdc={le_rdc}
-XLOUT COLL TAP VCC lna_coil_tap l1=0.4957n l2=0.47n k=0.5 q=10 rdc=1.5
+XLOUT COLL TAP VCC lna_coil_tap l1=0.57n l2=0.47n k=0.5 q=10 rdc=1.5
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ XLB LBIN LBDC lna_coil l=1.732n q=10 rdc=2.5
 LTBASE LBDC BASE 1
 XLE EMDC 0 lna_coil l=0.225n q=7 rdc=0.35
 LTEMIT EMIT EMDC 1
-XLOUT CODC TPDC VDD lna_coil_tap l1=0.4957n l2=0.47n k=0.5 q=10 rdc=1.5
+XLOUT CODC TPDC VDD lna_coil_tap l1=0.57n l2=0.47n k=0.5 q=10 rdc=1.5
 LTCOLL COLL CODC 1
 LTTAP TAP TPDC 1
 LTVCC VCC VDD 1

@@ -1,51 +1,0 @@
-* bypass_sparam: S-parameters of the LNA with its bypass path, 5.0 to 6.5 GHz, gain (byp=0) or bypass (byp=1)
-.include ip/lna_core.spice
-.include ip/lna_bypass.spice
-.include ip/lna.spice
-.include benches/rig.spice
-
-.param byp=0
-
-* supply and grounds, with EN, the reference and the path's drives set by byp
-VBOARD BOARD 0 {vdd}
-XSUP BOARD VCC rig_supply
-XGND VSS VSSO rig_ground
-VEN ENSRC 0 {(1 - byp)*vdd}
-REN ENSRC EN 1k
-VON ON 0 {1 - byp}
-XREF BOARD IREF ON rig_reference
-VTHRU THRU 0 {byp*vdd}
-VTHRUB THRUB 0 {(1 - byp)*vdd}
-
-* ports through the pads
-V1 IN 0 dc 0 ac 1 portnum 1 z0 50
-V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
-
-XDUT IN OUT VCC VSS VSSO EN IREF THRU THRUB lna_thru
-
-.control
-op
-* Cex blocks DC, so Le carries Q1's emitter current and Lb its base current
-let ic1_ma = 1e3*(i(l.xdut.xle.l1) - i(l.xdut.xlb.l1))
-let vce1_v = v(xdut.xcore.mid) - v(xdut.emit)
-let vcas_v = v(xdut.xcore.vcas)
-print ic1_ma vce1_v vcas_v
-sp lin 61 5.0e9 6.5e9
-let s21 = db(S_2_1)
-let s11 = db(S_1_1)
-let s22 = db(S_2_2)
-let s12 = db(S_1_2)
-meas sp s21_db find s21 at=5.8e9
-meas sp s12_db find s12 at=5.8e9
-meas sp s11_db max s11 from=5.725e9 to=5.85e9
-meas sp s22_db max s22 from=5.725e9 to=5.85e9
-* where S21 peaks and where the output tank matches best, on the 25 MHz grid
-meas sp s21_peak_hz max_at s21
-meas sp s22_dip_hz min_at s22
-let s21_peak_ghz = 1e-9*s21_peak_hz
-let s22_dip_ghz = 1e-9*s22_dip_hz
-print s21_peak_ghz s22_dip_ghz
-write sparam.raw S_1_1 S_2_1 S_2_2 S_1_2
-.endc
