@@ -1,4 +1,4 @@
-* byp_tone: a -30 dBm tone at 5.8 GHz through one edge of BYP at 0.1 us, from that mode's operating point
+* byp_tone: a -30 dBm tone at 5.8 GHz through one edge of BYP at 80 ns, from that mode's operating point
 .include ip/lna_core.spice
 .include ip/lna.spice
 .include benches/rig.spice
@@ -12,9 +12,9 @@ XSUP BOARD VCC rig_supply
 XGND VSS VSSO rig_ground
 VEN ENSRC 0 {vdd}
 REN ENSRC EN 1k
-VBYP BYPSRC 0 PULSE({(1 - edge)*vdd} {edge*vdd} 0.1u 2n 2n 1 2)
+VBYP BYPSRC 0 PULSE({(1 - edge)*vdd} {edge*vdd} 80n 2n 2n 1 2)
 RBYP BYPSRC BYP 1k
-VON ON 0 PULSE({edge} {1 - edge} 0.1u 10n 10n 1 2)
+VON ON 0 PULSE({edge} {1 - edge} 80n 10n 10n 1 2)
 XREF BOARD IREFM ON rig_reference
 VIREF IREFM IREF 0
 
@@ -27,11 +27,12 @@ XPADO OUT VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
-* A step limit of a twentieth of the tone's period keeps each cycle's amplitude
-* within a few hundredths of a dB.
-.options method=gear reltol=1e-4 trtol=1
+* The rows read the tone against its own settled levels in the same run, to 0.5
+* and 1 dB, so the solver keeps its default tolerances under a step limit of a
+* twentieth of the tone's period.
+.options method=gear
 .control
 save v(out) v(byp) v(emf)
-tran 1n 0.45u 0 8.6p
+tran 1n 0.35u 0 8.6p
 write byp_tone.raw v(out) v(byp) v(emf)
 .endc

@@ -17,7 +17,8 @@ VIREF IREFM IREF 0
 
 * Each tone is -15 dBm available from 50 ohm (112.5 mV of EMF), then 10 dB more.
 * At -35 dBm the path's products would sit at the solver's floor. The tones ramp on
-* over 20 ns and the window is 0.1 to 0.2 us, one period of the 10 MHz spacing.
+* over 20 ns and the window is 0.05 to 0.15 us, one period of the 10 MHz spacing,
+* since the path holds no slow state that the tones move.
 .param amp=112.47m
 BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, time/20n)
 RSRC EMF IN 50
@@ -30,10 +31,10 @@ XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 .options method=gear reltol=1e-4 vntol=1e-8
 .control
 save v(emf) v(out)
-tran 1n 0.2u 0 2p
+tran 1n 0.15u 0 2p
 write byp_twotone_low.raw v(emf) v(out)
 alterparam amp=355.66m
 reset
-tran 1n 0.2u 0 2p
+tran 1n 0.15u 0 2p
 write byp_twotone_high.raw v(emf) v(out)
 .endc

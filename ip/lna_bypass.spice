@@ -8,7 +8,7 @@
 * 5.8 GHz (0.24 dB more NF at slow_hot for the same widths).
 
 * DC blocks
-* 44 um, 2.9 pF: 10 kohm bias settles the path in about 30 ns
+* 44 um, 2.9 pF: the path settles within about 150 ns of BYP at slow_hot
 XCIN RFIN NIN cap_cmim w=44u l=44u
 XCOUT NOUT RFOUT cap_cmim w=44u l=44u
 XCSH NMID NSH cap_cmim w=44u l=44u
@@ -23,16 +23,18 @@ XRGIN THRU GIN VSS rppd w=0.5u l=39u
 XRGOUT THRU GOUT VSS rppd w=0.5u l=39u
 
 * Channel bias from THRUB, at VCC while the path is open
-* 10 kohm: 0.03 dB of NF at RFIN, 30 ns on the blocks
+* 10 kohm at RFIN costs 0.03 dB of NF. The others are 4 kohm, because CSH
+* swings by twice VCC through RMID and RSH when the path closes, and gain
+* mode either shorts their noise or holds it behind an open arm.
 XRIN THRUB NIN VSS rppd w=0.5u l=19.5u
-XRMID THRUB NMID VSS rppd w=0.5u l=19.5u
-XROUT THRUB NOUT VSS rppd w=0.5u l=19.5u
+XRMID THRUB NMID VSS rppd w=0.5u l=7.8u
+XROUT THRUB NOUT VSS rppd w=0.5u l=7.8u
 
 * Shunt arm, on in gain mode
 * 80 um: 35 ohm at tt holds the isolation across the open path
 XSSH NSH GSH VSSO VSS sg13_hv_nmos w=80u l=0.45u ng=80
 XRGSH THRUB GSH VSS rppd w=0.5u l=39u
-XRSH THRU NSH VSS rppd w=0.5u l=19.5u
+XRSH THRU NSH VSS rppd w=0.5u l=7.8u
 
 * Output parting switch, on in gain mode
 * In bypass it parts the sleeping tank from RFOUT, because the tank is the gain
