@@ -3,7 +3,8 @@
 .include ip/lna.spice
 .include benches/rig.spice
 
-* supply, ground, EN and BYP held high, the reference off
+* supply, ground, EN and BYP held high, the reference off (refon = 1 leaves it on)
+.param refon=0
 VBOARD BOARD 0 {vdd}
 XSUP BOARD VCC rig_supply
 XGND VSS VSSO rig_ground
@@ -11,7 +12,7 @@ VEN ENSRC 0 {vdd}
 REN ENSRC EN 1k
 VBYP BYPSRC 0 {vdd}
 RBYP BYPSRC BYP 1k
-VON ON 0 0
+VON ON 0 {refon}
 XREF BOARD IREFM ON rig_reference
 VIREF IREFM IREF 0
 
@@ -32,5 +33,8 @@ tran 2n 4u
 let isupply = i(v.xsup.vammeter) + i(viref)
 meas tran iavg avg isupply from=3u to=4u
 let idd_ua = 1e6*iavg
-print idd_ua
+let ic1 = i(l.xdut.xle.l1) - i(l.xdut.xlb.l1)
+meas tran ic1avg avg ic1 from=3u to=4u
+let ic1_ua = 1e6*ic1avg
+print idd_ua ic1_ua
 .endc

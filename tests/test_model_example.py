@@ -91,6 +91,12 @@ def test_example_deck_uses_the_benches_fixture():
     pad = re.search(r"cparasitic c=(\S+)", rig).group(1)
     assert bonds["CPADI"] == bonds["CPADO"] == pad
     includes = re.findall(r"^\.include (\S+)", deck, re.M)
-    assert includes == ["build/model/tt/lna_core_model.spice", "ip/coils.spice", "ip/lna.spice"]
+    assert includes == ["build/model/tt/lna_core_model.spice", "ip/coils.spice", "ip/lna_mode.spice",
+                        "ip/lna_bypass.spice", "ip/lna.spice"]
+    libraries = re.findall(r"^\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/(\S+) (\S+)$", deck, re.M)
+    assert libraries == [("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")]
+    ports = re.search(r"^\.subckt lna (.*)$", (ROOT / "ip/lna.spice").read_text(), re.M).group(1).split()
+    instance = re.search(r"^XLNA (.*) lna$", deck, re.M).group(1).split()
+    assert len(instance) == len(ports) and instance[ports.index("BYP")] == "BYP"
     assert re.search(r"^pre_osdi build/model/lna_core\.osdi$", deck, re.M)
     assert re.search(r"^set num_threads=1$", deck, re.M)
