@@ -30,21 +30,9 @@ XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 * a step limit of a twentieth of the tone's period holds each peak of Vce2
 .options method=gear
 .control
+save v(xdut.coll) v(xdut.xcore.mid) i(l.xdut.xlout.l1)
 tran 1n 2.4u 0 8.6p
 let vce2 = v(xdut.coll) - v(xdut.xcore.mid)
 let ic2 = -i(l.xdut.xlout.l1)
-
-* Q2's active current is its mean over the last 0.5 us of gain mode, with the
-* tone on. Vce2 counts only where Q2 carries more than 1 % of it.
-meas tran ic2_active avg ic2 from=1.5u to=2u
-let conducting = ic2 gt 0.01*ic2_active
-let vce2_on = vce2*conducting
-meas tran vce2_hold max vce2_on from=0.1u to=2u
-meas tran vce2_edge max vce2_on from=2u to=2.4u
-meas tran vce2_all max vce2
-let ic2_active_ma = 1e3*ic2_active
-let vce2_hold_v = vce2_hold
-let vce2_edge_v = vce2_edge
-let vce2_max_v = vce2_all
-print ic2_active_ma vce2_hold_v vce2_edge_v vce2_max_v
+write byp_overload.raw vce2 ic2
 .endc

@@ -1,5 +1,12 @@
 * Bench fixtures shared by the LNA testbenches
 
+* Every bench skips ngspice's first plain Newton attempt at the operating point and
+* starts from gmin stepping. At the hot corners that attempt diverges through the
+* HBTs' self-heating, and with the bypass in place the NaN it leaves made gmin and
+* source stepping fail in one mismatch sample at slow_hot
+* (doc/notes/bypass-operating-point.md).
+.options noopiter
+
 * Supply pin: 1 nH, 0.2 ohm bond wire from the board supply, with an ammeter
 .param lvcc=1n rvcc=0.2
 .subckt rig_supply BOARD VCC

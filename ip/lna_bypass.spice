@@ -39,7 +39,7 @@ XRSH THRU NSH VSS rppd w=0.5u l=7.8u
 * Output parting switch, on in gain mode
 * In bypass it parts the sleeping tank from RFOUT, because the tank is the gain
 * mode's 50 ohm output match and would take almost half the bypassed power.
-* 600 um: 6 ohm at ss 85 C, about 0.5 dB of gain-mode S21
+* 600 um: 6 ohm at ss 85 C, about 0.8 dB of gain-mode S21 at slow_hot
 XSAMP AMPOUT GAMP NAMP VSS sg13_hv_nmos w=600u l=0.45u ng=300
 XRGAMP THRUB GAMP VSS rppd w=0.5u l=39u
 XRAMP THRU AMPOUT VSS rppd w=0.5u l=19.5u

@@ -9,7 +9,8 @@ import numpy as np
 from .envelope import switch_transition
 from .noise import noise_density_v2, noise_figure_db, noise_figure_from_input_db
 from .raw import find_plot, read_raw
-from .sequence import largest_while_conducting, last_rising_edge, settle_times, sleep_current
+from .sequence import (largest_while_conducting, largest_while_conducting_averaged, last_rising_edge, settle_times,
+                       sleep_current)
 from .settle import enable_edge, settle_after
 from .stability import stability
 from .tone import tone_amplitude, transducer_gain_db
@@ -107,6 +108,19 @@ def run_sequence(args):
         report(name, value)
 
 
+def run_overload(args):
+    plot = find_plot(read_raw(args.raw), ["time", args.vce2, args.ic2])
+    time = plot["time"]
+    if not args.active_from < args.active_to <= args.event:
+        raise ValueError("the active window must end by the event")
+    active, (hold, edge) = largest_while_conducting_averaged(
+        time, plot[args.vce2], plot[args.ic2], (args.active_from, args.active_to), args.period,
+        [(args.hold_from, args.event), (args.event, float(time[-1]))])
+    report("ic2_active_ma", active * 1e3)
+    report("vce2_hold_v", hold)
+    report("vce2_edge_v", edge)
+
+
 def run_tone(args):
     plot = find_plot(read_raw(args.raw), ["time", args.out, args.emf])
     time = plot["time"]
@@ -192,6 +206,17 @@ def parser():
     sequence.add_argument("--sleep-to", type=float)
     sequence.add_argument("--final-window", type=float, default=0.5e-6)
     sequence.set_defaults(run=run_sequence)
+
+    overload = commands.add_parser("overload", help="Vce2 while Q2 conducts with a tone on, before and after one event")
+    overload.add_argument("raw")
+    overload.add_argument("--vce2", required=True)
+    overload.add_argument("--ic2", required=True, help="current of the coil that feeds Q2's collector, positive when active")
+    overload.add_argument("--event", type=float, required=True, help="time of the event, which ends the hold")
+    overload.add_argument("--hold-from", type=float, required=True, help="start of the hold, once the tone is on")
+    overload.add_argument("--active-from", type=float, required=True)
+    overload.add_argument("--active-to", type=float, required=True)
+    overload.add_argument("--period", type=float, required=True, help="one period of the tone, over which the current is averaged")
+    overload.set_defaults(run=run_overload)
 
     twotone = commands.add_parser("twotone", help="IIP3 from two tones, and the third-order slope from a second level")
     twotone.add_argument("raw", nargs="+", help="one run, or two with the second at a higher level")

@@ -64,3 +64,45 @@ def sleep_current(t, current, t_from, t_to):
         raise ValueError(f"the sleep current still moves, {early:g} A then {late:g} A "
                          f"over the window's two halves")
     return mean
+
+
+def period_average(t, y, period):
+    """Mean of y over the period that ends at each sample, NaN where the record is shorter than that."""
+    t, y = _waveform(t, y)
+    if not period > 0:
+        raise ValueError(f"the averaging period must be positive, not {period:g} s")
+    if t[-1] - t[0] < period:
+        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than the averaging period of {period:g} s")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+    begins = t - period
+    whole = begins >= t[0]
+    mean = np.full(t.shape, np.nan)
+    mean[whole] = (integral[whole] - np.interp(begins[whole], t, integral)) / period
+    return mean
+
+
+def largest_while_conducting_averaged(t, vce, current, active_window, period, windows):
+    """Largest vce in each window where the current, averaged over one period, exceeds 1 % of its active mean.
+
+    With a tone on, the coil that feeds Q2's collector carries the tank's circulating
+    current as well, which averages out over one period of the tone while Q2's own
+    current does not. Returns the active current and one figure a window."""
+    t, vce = _waveform(t, vce)
+    _, current = _waveform(t, current)
+    active_from, active_to = active_window
+    if not t[0] <= active_from < active_to <= t[-1]:
+        raise ValueError(f"active window {active_from:g} to {active_to:g} s is not inside the record")
+    active = _mean_over(t, current, active_from, active_to)
+    if not active > 0:
+        raise ValueError(f"Q2's active current is {active:g} A, it must conduct in the active window")
+    averaged = period_average(t, current, period)
+    conducting = np.nan_to_num(averaged, nan=-np.inf) > CONDUCTING_FRACTION * active
+    largest = []
+    for low, high in windows:
+        if not t[0] <= low < high <= t[-1]:
+            raise ValueError(f"window {low:g} to {high:g} s is not inside the record")
+        inside = conducting & (t >= low) & (t <= high)
+        if not inside.any():
+            raise ValueError(f"Q2 does not conduct between {low:g} and {high:g} s")
+        largest.append(float(np.max(vce[inside])))
+    return active, largest

@@ -4,6 +4,8 @@ coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN 
 
 The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror through an rppd feed resistor. The kit draws one mismatch factor for each npn13G2 instance, so Q1 is twelve instances and Qref eight, and two sg13_hv mirrors turn the 100 uA reference round and multiply it by 7.75 to feed them. The cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn everything off.
 
+A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches, series, shunt and series, with about 4 to 5.5 dB of loss, a gain step of about 18 dB. A switch across Q1's base and emitter detunes the sleeping amplifier's input, and a series switch on the gain path's output parts the sleeping tank from RFOUT. The mode decode, lna_mode, takes EN and BYP through Schmitt triggers and orders the switches break before make: the amplifier sleeps before the path closes, and the path opens before the amplifier wakes.
+
 The IP has two grounds. VSS returns the input stage (Le, the bias blocks and every substrate tie) and VSSO returns the output tank and the supply decoupling, each on bonds of its own, so that the tank's current stays off the bond that closes Q1's input loop. A small snubber (Rgnd with Cgnd) across the two damps their resonance with the bonds near 20 GHz and keeps them apart at DC.
 
 ```
@@ -20,7 +22,25 @@ The IP has two grounds. VSS returns the input stage (Le, the bias blocks and eve
  EN ── lna_enable ── ENB ──> S2, S3, S5 (EN to S4)         Cdd with its damping from VCC to VSSO
 ```
 
-Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device in the drawn core, lna_core.
+Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device in the drawn core, lna_core. Around it, the subcircuit lna (ip/lna.spice) adds the mode decode and the bypass path, which are schematics with estimated wire loads and are not drawn yet:
+
+```
+ EN ──┐                      AMPEN ──> lna_core's EN
+ BYP ─┴─ lna_mode (Schmitt, ──> THRU, THRUB ──> the switches of lna_bypass
+          break before make)
+
+ RFIN ─┬──────────────────── lna_core ── AMPOUT ── SAMP (on in gain mode) ── CAMP ──┬── RFOUT
+       │                     BASE ── SDET (on in bypass) ── EMIT                     │
+       └── CIN ── SIN ── NMID ── SOUT ── COUT ───────────────────────────────────────┘
+                          │
+                         CSH ── SSH (on in gain mode) ── VSSO
+```
+
+| EN | BYP | Mode | Amplifier | Through path | Reference |
+|---|---|---|---|---|---|
+| low | either | sleep | off | open | off |
+| high | low | gain | on | open, shunt arm on | on |
+| high | high | bypass | off, input detuned, tank parted | closed | off |
 
 ## Results
 
@@ -70,9 +90,9 @@ python3 -m pip install pytest scikit-rf scipy matplotlib
 make sim
 ```
 
-`make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
+`make sim` runs every bench of signoff/lna.toml at tt, the model bench and the bypass benches included, on JOBS cores (4 by default), and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
 
-Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH, coupled by 0, 0.3 or 0.5), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (six out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart, then the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot), `make bonds` (sparam at the five corners with the benches' bonds and with every bond shorted) and `make model-example CORNER=tt` (the model's example deck with the card of one corner, beside the sparam bench at that corner). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make mismatch-shares` runs sparam over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH, coupled by 0, 0.3 or 0.5, in gain mode and in bypass), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (six out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart, then the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot), `make bonds` (sparam at the five corners with the benches' bonds and with every bond shorted), `make mode` (lna_mode alone with its loads, 2 ns and 10 us edges, five corners), `make bypass-runs` (10 us edges on EN and on BYP at the five corners, a tone of -30 to 0 dBm held 2 us in gain mode before BYP rises, the reference left on in bypass, and the bypass's compression), `make bypass-costs` (each element of the bypass at its cost in gain mode at slow_hot) and `make model-example CORNER=tt` (the model's example deck with the card of one corner, beside the sparam bench at that corner). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make mismatch-shares` runs sparam over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
 
 The datasheet for a designer who integrates the macro is doc/datasheet.md: pins, operating and package limits, the power-down and wake-up sequence with the out-of-sequence cases, the electrical table, the curves, the sensitivities and the behavioural model.
 
@@ -89,8 +109,9 @@ model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF 
 | VCC | supply, 1.71 to 1.89 V |
 | VSS | input-stage ground and substrate, on bonds of its own |
 | VSSO | output-stage ground for the tank and the supply decoupling, on bonds of its own |
-| EN | enable, CMOS at VCC levels, high for active |
-| IREF | 100 uA reference into the IP, off while EN is low |
+| EN | enable, CMOS at VCC levels with a Schmitt input, high for active |
+| BYP | bypass, CMOS at VCC levels with a Schmitt input, high for the bypass while EN is high |
+| IREF | 100 uA reference into the IP, on only while EN is high and BYP low |
 
 The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.47 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared (doc/runs/ground_returns.txt, extracted core). At 50 pH K stays at 1.27 or more at every coupling (k = 0.5, fast_cold) and S22 at -10.5 dB or better. At 100 pH S22 reaches -9.7 dB at fast_cold with k = 0.3, and with k = 0.5 K falls to 0.94. The datasheet therefore limits each ground to 50 pH (doc/notes/ground-bonds-after-resize.md).
 
@@ -98,7 +119,7 @@ The benches return each ground through 50 pH of bonds, coupled to the other's by
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a block |
+| ip/ | one hand-written SPICE subcircuit a block: lna_core and its blocks, lna_mode, lna_bypass, the coils, and lna, which joins them |
 | layout/ | the klayout.db script that draws lna_core, its picture, and the kit-rule script |
 | benches/ | ngspice testbenches, one a figure group, the shared fixtures, and the configuration of the recorded runs |
 | meas/ | measurement code for what ngspice's own measures can't give |
