@@ -2,6 +2,8 @@
 
 coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.45, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
 
+A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.6 to 5.5 dB of loss, a gain step of 18.7 dB at tt. The mode decode (lna_mode) and the bypass path (lna_bypass) are schematics with estimated wire loads and are not drawn yet, so every bypass figure below comes from the extracted core beside those two schematics.
+
 ```
                                                             VCC
                                                              ║ L2
@@ -16,6 +18,18 @@ coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN 
  EN ── lna_enable ── ENB ──> S2, S3, S5 (EN to S4)         Cdd with its damping from VCC to VSSO
 ```
 
+```
+ EN ──┐                      AMPEN ──> lna_core's EN
+ BYP ─┴─ lna_mode (Schmitt, ──> THRU, THRUB ──> the switches of lna_bypass
+          break before make)
+
+ RFIN ─┬──────────────────── lna_core ── AMPOUT ── SAMP (on in gain mode) ── CAMP ──┬── RFOUT
+       │                     BASE ── SDET (on in bypass) ── EMIT                     │
+       └── CIN ── SIN ── NMID ── SOUT ── COUT ───────────────────────────────────────┘
+                          │
+                         CSH ── SSH (on in gain mode) ── VSSO
+```
+
 The drawn core (lna_core, about 317 by 153 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core extracted with its capacitance, between the lumped coils and 80 fF pads.
 
 ## Pins
@@ -23,12 +37,13 @@ The drawn core (lna_core, about 317 by 153 um) holds every device but the coils.
 | Pin | Direction | Function | DC level awake (tt) |
 |---|---|---|---|
 | RFIN | input | RF input, 50 ohm, DC-blocked by Cbin (1.95 pF) | 0 V |
-| RFOUT | output | RF output, 50 ohm, DC-blocked by Cbout (1.95 pF) | 0 V |
+| RFOUT | output | RF output, 50 ohm, DC-blocked by Cbout (1.95 pF) in series with the parting switch's block (5.4 pF) | 0 V |
 | VCC | supply | 1.71 to 1.89 V, decoupled on the die to VSSO | 1.8 V |
 | VSS | ground | input stage: Le's return, the bias blocks and every substrate tie | 0 V |
 | VSSO | ground | output stage: the tank capacitor Cm and the supply decoupling | 0 V |
-| EN | input | enable, active high, a thick-oxide CMOS inverter on VCC | VCC |
-| IREF | input | 100 uA bias reference, sunk by an sg13_hv nmos diode | 0.84 to 0.99 V |
+| EN | input | enable, active high, a thick-oxide Schmitt trigger on VCC with about 0.55 V of hysteresis | VCC |
+| BYP | input | bypass, active high while EN is high, a thick-oxide Schmitt trigger on VCC like EN's | 0 V in gain mode, VCC in bypass |
+| IREF | input | 100 uA bias reference, sunk by an sg13_hv nmos diode; on only while EN is high and BYP low | 0.84 to 0.99 V |
 | LBIN, BASE, EMIT, COLL, TAP | coil terminals | Lb from LBIN to BASE, Le from EMIT to VSS, the tapped coil from COLL through TAP to VCC | |
 
 VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF across them damps their resonance with the bonds near 20 GHz.
@@ -181,7 +196,7 @@ The model carries its linear part exactly at 5.8 GHz only. Away from the band it
 
 ### Using the model
 
-`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` (a few minutes), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
+`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` on one core (MODEL_CARD_MINUTES), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
 
 The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a subcircuit lna_core with the drawn core's ports, so it takes the place of the core's netlist. Its ports, in order:
 
@@ -202,27 +217,33 @@ The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a 
 
 ngspice must load the compiled model before it reads the netlist, either with a line `osdi build/model/lna_core.osdi` in .spiceinit or with `pre_osdi build/model/lna_core.osdi` in the deck's .control section. The model needs none of the kit's own OSDI files. A deck that also holds kit devices loads those as usual from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi (psp103.osdi for the MOS devices, r3_cmc.osdi for rppd).
 
-The coils are the subcircuits of ip/coils.spice, with the values of ip/lna.spice (listed under What the chip provides). ip/lna.spice joins them to lna_core as the subcircuit lna (RFIN RFOUT VCC VSS VSSO EN IREF), so a deck that includes the card, ip/coils.spice and ip/lna.spice has the whole amplifier.
+The coils are the subcircuits of ip/coils.spice, with the values of ip/lna.spice (listed under What the chip provides). ip/lna.spice joins them to lna_core, lna_mode and lna_bypass as the subcircuit lna (RFIN RFOUT VCC VSS VSSO EN BYP IREF), so a deck that includes the card, ip/coils.spice, ip/lna_mode.spice, ip/lna_bypass.spice and ip/lna.spice has the whole amplifier. The mode decode and the bypass stay on the kit's sg13_hv devices, rppd resistors and MIM capacitors, since the gain path runs through the bypass's parting switch and past its open arms (0.8 dB of S21 at slow_hot), so such a deck also loads the kit's MOS, resistor and capacitor libraries at the card's corner and the kit's OSDI files.
 
 | Subcircuit | Ports | Parameters |
 |---|---|---|
 | lna_coil | A B | l (inductance), q (Q at 5.8 GHz), rdc (DC resistance) |
 | lna_coil_tap | A T B | l1 (A to T), l2 (T to B), k (their coupling), q (Q of the whole coil at 5.8 GHz), rdc (DC resistance of the whole coil) |
 
-model/example.sp is such a deck. It places lna between the benches' bonds and pads (see Electrical characteristics), holds EN high through 1 kohm, feeds IREF from an ideal 100 uA source and prints S21 at 5.8 GHz. Run it from the project's root after `make model-card`:
+model/example.sp is such a deck. It places lna between the benches' bonds and pads (see Electrical characteristics), holds EN high and BYP low through 1 kohm each, feeds IREF from an ideal 100 uA source and prints S21 at 5.8 GHz. Three of its choices move the figures, and they are those of every bench:
+
+- The pads return to VSS, the input stage's ground, not to the board's ground. To board ground S21 read 0.06 dB lower at tt.
+- The ground bonds are coupled by k = +0.3 in ngspice's convention, with LVSS written from VSS to the paddle and LVSSO from VSSO to the paddle, so that the two bonds' currents into the paddle add their flux. With k = -0.3 S11 read -15.2 dB against -18.5 dB at tt.
+- The noise figure counts only the LNA's noise: the source and load resistors are noiseless and the output noise is referred to a 290 K source, F = 1 + N_out/(4 k 290 Rs abs(H)^2), as the noise bench does. With ngspice's own noisy 50 ohm ports NF read 1.76 dB against 1.54 dB at tt.
+
+The three figures quoted are those of the design review's finding R51, from decks written from this datasheet alone with the card of `make model-card`, on the core before the bypass was added. Run the example from the project's root after `make model-card`, with PDK_ROOT set, since its .lib lines name $PDK_ROOT:
 
 ```
 make model-card CORNER=tt
 ngspice -b model/example.sp
 ```
 
-For another corner, change tt in the card's path. `make model-example CORNER=tt` does that, runs the deck and the sparam bench at the same corner, and records both (doc/runs/model_example.txt). At tt the example prints 14.760 dB against the bench's 14.750 dB on the extracted core. The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
+For another corner, change tt in the card's path and the kit's sections, temperature and supply to the corner's. `make model-example CORNER=tt` does that, taking the sections, temperature and supply from the sparam bench's run at that corner, runs the deck and the sparam bench, and records both (doc/runs/model_example.txt). That record is from the core before the bypass was added, when the example printed 14.760 dB at tt against the bench's 14.750 dB on the extracted core; it has not been run again with the bypass in place. The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
 
 ## What the chip provides
 
 - The coils Lb (1.732 nH, Q 10, 2.5 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.496 nH from COLL to TAP and 0.470 nH from TAP to VCC, coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistors redrawn to match Le. Their Q holds at 27 C. The figures here assume aluminium's 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect loss, so at 85 C Lb's loss at 5.8 GHz is 14 % higher.
-- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT and EN. The core has no ESD device, and any protection adds capacitance that the input and output matches must absorb.
-- The 100 uA reference, sinking into IREF with at least 1.2 V of compliance, switched off with EN.
+- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT, EN and BYP. Neither the core nor lna_mode nor lna_bypass has an ESD device. EN and BYP each drive only sg13_hv gates (3 um pmos and 1 um nmos, twice, in each Schmitt trigger), so their protection needs no particular current; the RF pads' protection adds capacitance that the input and output matches, in both modes, must absorb.
+- The 100 uA reference, sinking into IREF with at least 1.2 V of compliance, on only while EN is high and BYP low.
 - Bonds for VSS, VSSO and VCC within the limits above.
 
 ## Board simulation
