@@ -241,13 +241,13 @@ bypass-compression: layout
 # parting switch and its block are replaced by shorts.
 .PHONY: bypass-costs
 
-COST_VARIANTS := design= \
-	detune_switch=/^XSDET\s/d \
-	rfin_arm=/^XCIN\s/d;/^XSIN\s/d \
-	rfout_arm=/^XCOUT\s/d;/^XSOUT\s/d \
-	shunt_arm=/^XCSH\s/d;/^XSSH\s/d \
-	parting_switch=s/^XSAMP\s.*/RSAMP\tAMPOUT\tNAMP\t1m/;s/^XCAMP\s.*/RCAMP\tNAMP\tRFOUT\t1m/ \
-	wire_loads=/^XW/d
+COST_VARIANTS := 'design=' \
+	'detune_switch=/^XSDET\s/d' \
+	'rfin_arm=/^XCIN\s/d;/^XSIN\s/d' \
+	'rfout_arm=/^XCOUT\s/d;/^XSOUT\s/d' \
+	'shunt_arm=/^XCSH\s/d;/^XSSH\s/d' \
+	'parting_switch=s/^XSAMP\s.*/RSAMP\tAMPOUT\tNAMP\t1m/;s/^XCAMP\s.*/RCAMP\tNAMP\tRFOUT\t1m/' \
+	'wire_loads=/^XW/d'
 
 bypass-costs: layout
 	mkdir -p doc/runs build/bypass-costs

@@ -303,8 +303,8 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
    * - R39
      - With the reference on, a 1 us EN edge runs Q2 at 1.66 V while it conducts at slow_hot, and the fix was a datasheet limit on EN's edge.
      - serious
-     - Not built yet. Schmitt inputs come with the mode decode of the bypass gain step (lna_mode), which will give the core a sharp edge whatever EN's slope. With the resized mirror (R38) the 1 us edge now gives 1.46 V at slow_hot, because S4 holds the pmos mirror off until EN is near VCC, so the datasheet limits EN's edge to the 1 us that was run.
-     - ``make sequence`` (doc/runs/sequence.txt), case seq_en_slow, which records the case at the five corners.
+     - EN and BYP reach the core through Schmitt triggers in lna_mode, so the core's own enable (AMPEN) switches in under 0.5 ns whatever EN's slope, and the datasheet's limit on EN's edge is retired. With 10 us edges on EN and on BYP the largest Vce2 while Q2 conducts is 1.31 V, at slow_cold.
+     - ``make slow-edges`` (doc/runs/slow_edges.txt, five corners), ``make mode`` (doc/runs/mode.txt), and ``make sequence``, case seq_en_slow.
    * - R40
      - A 20 ns EN pulse in sleep charges MID to about 0.4 V and leaves it there, so the next wake-up starts from another state.
      - minor
@@ -345,8 +345,27 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
      - serious
      - The coils carry 3.53e-3/K on their DC resistance and its square root on the skin-effect section, R and L alike (doc/notes/coil-temperature.md). The tap moved towards the collector (0.496 and 0.470 nH), Cm was set so that the output's best match lies at 5.500 GHz at slow_hot and 6.075 GHz at fast_cold, either side of the band's centre, and Cex shrank to 13.6 um (K near 0.45). S21 at slow_hot is now 12.55 dB, NF 2.27 dB, and the worst S22 -11.1 dB.
      - tests/test_coils.py (DC and 5.8 GHz loss at 85 C and -20 C); every row at every corner with the coefficient in; row s21_mismatch_slow_hot.
-
-The bypass plan's findings are taken into the plan and come with the bypass gain step, which is not built yet. Each is listed with the run or row that will cover it.
+   * - R48
+     - CI took 4064 s on a clean clone with an empty HOME against the specification's 30 minutes: the model bench took about 17 minutes a corner, its fault reran it at every corner for one figure, and the transistors' two-tone ran four times a corner, each 0.6 us with a 2 ps step limit of which 0.4 us only woke the core.
+     - serious
+     - The fault on Q1's emitters is aimed at a short bench, model_fit, which fits the model's linear part and reads Ic1. The transistors' two-tone runs once a corner, in the model bench, and both IIP3 rows read it. The two-tone decks start from the operating point, the tones ramp on over 50 ns, and the 2 ps steps cover 0.25 us. The bypass's tone decks use ngspice's default tolerances, and its faults are aimed at sparam and byp_idd. Every changed bench's figures before and after are in doc/runs/ci_bench_changes.txt. CI on a clean clone with an empty HOME took CI_WALL s with the bypass in.
+     - .ci/run, which prints its wall time.
+   * - R49
+     - The resized core gave up margin on heavier ground bonds (K 0.94 at fast_cold with 100 pH coupled by 0.5), and the bypass path changes the output's resonance.
+     - serious
+     - ``make ground`` runs in gain mode and in bypass. At 50 pH on each ground, coupled by 0 to 0.5 with 25 pH shared, gain mode keeps K at 1.49 or more (k = 0.5, fast_cold), S22 at -11.0 dB or better and S11 at -11.3 dB or better (both uncoupled, fast_cold), and bypass keeps K at 1.10 (fast_cold; the path is passive) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH gain mode's S11 reaches -8.4 dB and S22 -8.9 dB with the bonds uncoupled, and K falls to 0.97 with them coupled by 0.5, so the limit of 50 pH a ground stands.
+     - ``make ground`` (doc/runs/ground_returns.txt); row k_ground at every corner.
+   * - R50
+     - The mirror's current is a fifth of the bias: the active power rose from 6.60 to 8.12 mW at tt.
+     - minor
+     - No change. The power row holds (8.12 mW at tt, 8.51 mW at worst over 10 seeds, against 10 mW).
+     - Rows power and power_mismatch.
+   * - R51
+     - The model's documents left a user guessing the pads' return, the sign of the bonds' coupling and the noise method, and gave ``make model-card`` as a few minutes where it took 18; ``make sim`` took 15 minutes on one core and its "every bench at tt" left out the model bench.
+     - minor
+     - The datasheet states that the pads return to VSS, the coupling's sign convention (k = +0.3 with both bonds written towards the paddle) and the noise method, and gives the card's run time from the model bench's time in CI. ``make sim`` runs every bench of signoff/lna.toml at tt, the model bench included, on JOBS cores. model/example.sp takes the BYP port and the kit's libraries for the switches.
+     - The datasheet (Using the model); ``make sim``; tests/test_model_example.py, which checks the example against the benches' fixture, its includes and lna's ports.
+The bypass plan's findings, BP1 to BP9, with the fix as built and what covers it. The bypass's cells, lna_mode and lna_bypass, are schematics with estimated wire loads beside the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -355,18 +374,18 @@ The bypass plan's findings are taken into the plan and come with the bypass gain
    * - Finding
      - Failing case
      - Severity
-     - Fix in the plan
+     - Fix as built
      - Covered by
    * - BP1
      - Switches at COLL can't detune the output tank: Cbout and L2 are series-resonant from RFOUT to VCC near 5.83 GHz.
      - serious
-     - The path's output side is matched with the tank's 60 ohm in it, or a series switch parts the tank, chosen by runs.
-     - Rows on S21 and S22 in bypass at every corner, with the bypass.
+     - A 600 um series switch on the gain path's output parts the sleeping tank from RFOUT in bypass. Matching with the tank in the path could not bring bypass S22 above -7.6 dB at the worst corner (doc/notes/bypass-output.md). Bypass S21 is -5.47 dB at worst (slow_hot), S22 -10.71 dB (fast_hot).
+     - Rows byp_s21, byp_s11 and byp_s22 at every corner.
    * - BP2
      - The input detune switch on Q1's base costs gain mode 0.25 to 0.7 dB of S21 and 0.1 to 0.3 dB of NF.
      - serious
-     - Cex shrinks by the switch's off capacitance and the matches are retuned. The gain margin at slow_hot that it spends is built here: S21 over 10 seeds at slow_hot is 12.36 dB at worst.
-     - Row s21_mismatch_slow_hot (built), and the NF stretch row of the bypass.
+     - A 150 um switch across BASE and EMIT (31 fF off), with Cex shrunk from 13.6 to 12.8 um, and the tank retuned (Cm 15.4 um, L1 0.57 nH). S21 over 10 seeds at slow_hot is S21_MM_SH dB at worst, and NF at tt NF_TT dB against the stretch row's 1.70 dB.
+     - Rows s21_mismatch_slow_hot and nf_byp_stretch; ``make bypass-costs`` (doc/runs/bypass_costs.txt).
    * - BP3
      - Ic1's mismatch is set by instance count, not device size.
      - serious
@@ -375,15 +394,35 @@ The bypass plan's findings are taken into the plan and come with the bypass gain
    * - BP4
      - The bypass rows can't be read on the gain-mode decks.
      - serious
-     - Own decks for the bypass's two tones, its current and BYP's edges.
-     - Those decks' rows, with the bypass.
+     - sparam, stab and noise take a parameter byp for BYP's level. The bypass's two tones (-15 and -5 dBm a tone), its supply current (EN and BYP high, the reference off) and BYP's edges have decks of their own.
+     - Rows byp_iip3, byp_im3_slope, byp_idd, byp_wake_ic, byp_wake_vcas, byp_vce2, byp_settle, byp_peak_rise and byp_peak_fall at every corner they name.
    * - BP5
      - A strong signal in gain mode overstresses Q2 before BYP is raised.
      - serious
-     - A recorded run holds the bypass's largest input in gain mode, then raises BYP, and the datasheet gives an overload rating or the design adds protection.
-     - That recorded run, with the bypass.
+     - No protection is added. OVERLOAD_SUMMARY
+     - ``make overload`` (doc/runs/overload.txt).
+   * - BP6
+     - A tone through BYP's edges at 2 ps steps would take CI past 30 minutes, and a tone puts 7 to 11 % of Ic1 on Le's current.
+     - serious
+     - The settling rows come from byp_edges with no tone. The tone rows come from byp_tone, a -30 dBm tone through one edge from that mode's operating point, 0.35 us with an 8.6 ps step limit and ngspice's default tolerances.
+     - Rows byp_wake_ic, byp_wake_vcas, byp_vce2, byp_settle, byp_peak_rise and byp_peak_fall; CI's wall time.
+   * - BP7
+     - The plan's own DC blocks settle too slowly for the 200 ns row.
+     - serious
+     - Blocks of 2.9 pF (44 um). RIN stays 10 kohm for NF, and RMID, RSH and ROUT are 4 kohm, because the shunt block swings by twice VCC when the path closes (doc/notes/bypass-settling.md). The path settles in 146.2 ns at worst (slow_hot).
+     - Row byp_settle at every corner.
+   * - BP8
+     - A series switch that parts the tank can spend the gain margin.
+     - serious
+     - The parting switch is 600 um (about 6 ohm at ss and 85 C), above the 530 um named, and the tank was retuned through it. Each element's cost in gain mode at slow_hot is listed in doc/notes/bypass-output.md.
+     - Rows s21_mismatch_slow_hot and s22 at every corner; ``make bypass-costs``.
+   * - BP9
+     - Bypass loss and gain-mode NF pull against each other on the input arm.
+     - serious
+     - The RFIN arm is 200 um and the detune switch 150 um, sized for NF; the RFOUT arm is 400 um, sized for loss. Their costs are in the same list.
+     - Rows nf_byp_stretch and byp_s21; ``make bypass-costs``.
 
 What is covered now
 -------------------
 
-The sign-off runs, the recorded runs and the pytest suite cover every finding above, except R39 and BP1, BP2 (its NF row), BP4 and BP5, which come with the bypass gain step. The core is drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.
+The sign-off runs, the recorded runs and the pytest suite cover every finding above. lna_mode and lna_bypass are not drawn yet, which signoff/pending lists. The core is drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.

@@ -4,7 +4,7 @@ coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN 
 
 The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror through an rppd feed resistor. The kit draws one mismatch factor for each npn13G2 instance, so Q1 is twelve instances and Qref eight, and two sg13_hv mirrors turn the 100 uA reference round and multiply it by 7.75 to feed them. The cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn everything off.
 
-A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches, series, shunt and series, with about 4 to 5.5 dB of loss, a gain step of about 18 dB. A switch across Q1's base and emitter detunes the sleeping amplifier's input, and a series switch on the gain path's output parts the sleeping tank from RFOUT. The mode decode, lna_mode, takes EN and BYP through Schmitt triggers and orders the switches break before make: the amplifier sleeps before the path closes, and the path opens before the amplifier wakes.
+A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches, series, shunt and series, with 3.6 to 5.5 dB of loss over the corners, a gain step of 18.7 dB at tt. A switch across Q1's base and emitter detunes the sleeping amplifier's input, and a series switch on the gain path's output parts the sleeping tank from RFOUT. The mode decode, lna_mode, takes EN and BYP through Schmitt triggers and orders the switches break before make: the amplifier sleeps before the path closes, and the path opens before the amplifier wakes.
 
 The IP has two grounds. VSS returns the input stage (Le, the bias blocks and every substrate tie) and VSSO returns the output tank and the supply decoupling, each on bonds of its own, so that the tank's current stays off the bond that closes Q1's input loop. A small snubber (Rgnd with Cgnd) across the two damps their resonance with the bonds near 20 GHz and keeps them apart at DC.
 
@@ -48,32 +48,44 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 dB | 14.75 dB | 12.55 dB | slow_hot |
-| Noise figure at 5.8 GHz | at most 3.8 dB | 1.54 dB | 2.27 dB | slow_hot |
-| S11, 5.725 to 5.850 GHz | at most -9 dB | -18.5 dB | -13.2 dB | fast_cold |
-| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -20.7 dB | -11.1 dB | fast_cold |
-| Ic1 within 2 % after EN rises | at most 1000 ns | 49 ns | 55 ns | slow_cold |
-| VCAS within 10 mV after EN rises | at most 1000 ns | 27 ns | 32 ns | slow_cold |
-| Powered-down supply current | at most 2 uA | | 1.30 nA | fast_hot |
+| S21 at 5.8 GHz | at least 11 dB | 14.38 dB | 12.23 dB | slow_hot |
+| Noise figure at 5.8 GHz | at most 3.8 dB | 1.67 dB | 2.40 dB | slow_hot |
+| S11, 5.725 to 5.850 GHz | at most -9 dB | -15.6 dB | -12.2 dB | fast_cold |
+| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -25.3 dB | -11.5 dB | fast_cold |
+| Ic1 within 2 % after EN rises | at most 1000 ns | 49.5 ns | 55.7 ns | slow_cold |
+| VCAS within 10 mV after EN rises | at most 1000 ns | 28.7 ns | 33.0 ns | slow_cold |
+| Powered-down supply current | at most 2 uA | | 2.38 nA | fast_hot |
 | Active power, reference included | at most 10 mW | 8.12 mW | | |
-| Transient gain after wake-up | at least 11 dB | 14.68 dB | 12.44 dB | slow_hot |
-| Rollett K, 0.5 to 20 GHz | above 1 | 2.80 | 1.67 | fast_cold |
-| abs(delta), 0.5 to 20 GHz | below 1 | 0.949 | 0.952 | fast_hot |
-| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.66 | 1.47 | fast_cold |
-| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.28 V | 1.31 V | slow_cold |
-| S21 over 10 mismatch seeds | at least 11 dB | | 14.56 dB | tt |
-| Active power over 10 mismatch seeds | at most 10 mW | | 8.41 mW | tt |
-| S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 12.36 dB | slow_hot |
-| Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.22 to 3.59 mA | | tt |
-| Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 2.46 % | | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +2.6 dBm | -0.3 dBm | slow_hot |
-| IIP3 (model) | at least -12 dBm | +2.8 dBm | +0.0 dBm | slow_hot |
-| Model S21 against transistors | within 0.5 dB | 0.010 dB | 0.012 dB | slow_cold |
-| Model IIP3 against transistors (own row) | within 1.5 dB | +0.16 dB | +0.40 dB | slow_cold |
-| Noise figure, stretch | at most 2.8 dB | 1.54 dB | | |
-| Wake-up, stretch | at most 300 ns | 49 ns | | |
+| Transient gain after wake-up | at least 11 dB | 14.34 dB | 12.13 dB | slow_hot |
+| Rollett K, 0.5 to 20 GHz | above 1 | 3.20 | 2.45 | fast_cold |
+| abs(delta), 0.5 to 20 GHz | below 1 | 0.869 | 0.870 | fast_cold |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.78 | 1.28 | fast_cold |
+| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.27 V | 1.30 V | slow_cold |
+| S21 over 10 mismatch seeds | at least 11 dB | | 14.32 dB | tt |
+| Active power over 10 mismatch seeds | at most 10 mW | | 8.51 mW | tt |
+| S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 12.19 dB | slow_hot |
+| Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.18 to 3.61 mA | | tt |
+| Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 3.36 % | | tt |
+| IIP3 on the transistors (own row) | at least -12 dBm | IIP3T_TT | IIP3T_W | IIP3T_WHERE |
+| IIP3 (model) | at least -12 dBm | IIP3M_TT | IIP3M_W | IIP3M_WHERE |
+| Model S21 against transistors | within 0.5 dB | MS21_TT | MS21_W | MS21_WHERE |
+| Model IIP3 against transistors (own row) | within 1.5 dB | MIIP3_TT | MIIP3_W | MIIP3_WHERE |
+| Noise figure, stretch | at most 2.8 dB | 1.67 dB | | |
+| Wake-up, stretch | at most 300 ns | 49.5 ns | | |
+| S21 at 5.8 GHz in bypass | at least -8 dB | -4.34 dB | -5.47 dB | slow_hot |
+| S11 in bypass, 5.725 to 5.850 GHz | at most -9 dB | -22.1 dB | -20.5 dB | slow_hot |
+| S22 in bypass, 5.725 to 5.850 GHz | at most -9 dB | -11.1 dB | -10.7 dB | fast_hot |
+| IIP3 in bypass, -15 and -5 dBm a tone | at least +10 dBm | +28.2 dBm | +24.7 dBm | slow_hot |
+| Its third-order slope | 2.5 to 3.5 | 2.90 | 2.85 | fast_cold |
+| Supply current in bypass, reference off | at most 2 uA | | 3.8 nA | fast_hot |
+| Path settled after BYP rises, tone within 0.5 dB | at most 200 ns | 112 ns | 146 ns | slow_hot |
+| Ic1 within 2 % after BYP falls | at most 1000 ns | 90 ns | 106 ns | slow_cold |
+| VCAS within 10 mV after BYP falls | at most 1000 ns | 72 ns | 86 ns | slow_cold |
+| Vce2 while Q2 conducts, both edges of BYP | at most 1.6 V | 1.27 V | 1.30 V | slow_cold |
+| Largest tone through a BYP edge, above the larger settled level | at most 1 dB | 0.028 dB | 0.037 dB | slow_hot |
+| NF at tt in gain mode with the bypass in place (stretch) | at most 1.70 dB | 1.67 dB | | |
 
-Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.93 to 2.97 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (SLOPES measured). The bypass rows are judged with lna_mode and lna_bypass as schematics with estimated wire loads, since neither is drawn yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -113,7 +125,7 @@ model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF 
 | BYP | bypass, CMOS at VCC levels with a Schmitt input, high for the bypass while EN is high |
 | IREF | 100 uA reference into the IP, on only while EN is high and BYP low |
 
-The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.47 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared (doc/runs/ground_returns.txt, extracted core). At 50 pH K stays at 1.27 or more at every coupling (k = 0.5, fast_cold) and S22 at -10.5 dB or better. At 100 pH S22 reaches -9.7 dB at fast_cold with k = 0.3, and with k = 0.5 K falls to 0.94. The datasheet therefore limits each ground to 50 pH (doc/notes/ground-bonds-after-resize.md).
+The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.28 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared, in gain mode and in bypass (doc/runs/ground_returns.txt, extracted core with the bypass's schematics). At 50 pH on each ground, coupled by 0 to 0.5 with 25 pH shared, gain mode keeps K at 1.49 or more (k = 0.5, fast_cold), S22 at -11.0 dB or better and S11 at -11.3 dB or better (both uncoupled, fast_cold), and bypass keeps K at 1.10 (fast_cold; the path is passive) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH gain mode's S11 reaches -8.4 dB and S22 -8.9 dB with the bonds uncoupled, and K falls to 0.97 with them coupled by 0.5, so the limit of 50 pH a ground stands (doc/notes/ground-bonds-after-resize.md).
 
 ## Layout of the repository
 

@@ -56,12 +56,12 @@ VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF ac
 | Temperature | | -20 | 85 | C |
 | Reference current into IREF | awake | | 100 | uA |
 | IREF pin voltage, reference compliance | awake and in transitions | | 1.2 | V |
-| EN rise time, 10 to 90 % | reference already on | | 1 | us |
-| Input power at RFIN | Q2's Vce held under 1.6 V | | -30 | dBm |
+| Input power at RFIN, gain mode | Q2's Vce held under 1.6 V | | -30 | dBm |
+| Input power at RFIN, bypass | path within 1 dB of its small-signal gain, ESD protection not included | | +18 | dBm |
 | VSS and VSSO bonds, each | coupled by 0 to 0.5, 25 pH shared | | 50 | pH |
 | VCC bond | with 0.2 ohm, to a stiff board supply | | 1 | nH |
 
-The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). With 50 pH on each ground and 25 pH shared, the worst S22 is -10.5 dB uncoupled and -11.3 dB coupled by 0.3 (both fast_cold), S11 is -12.2 dB or better, and the least K is 1.27, at fast_cold with the bonds coupled by 0.5. At 100 pH each, coupled by 0.3, K is still 1.47 (row k_ground), but S22 reaches -9.7 dB at fast_cold, and coupled by 0.5 K falls to 0.94 near 9 GHz (doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit is the receiver's largest signal, where Q2's peak Vce is 1.35 V at fast_cold (`make datasheet-runs`, doc/runs/func_max.txt, extracted).
+The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). The run covers both modes with the bypass in place. With 50 pH on each ground and 25 pH shared, coupled by 0 to 0.5, gain mode's worst S22 is -11.0 dB and its worst S11 -11.3 dB (both uncoupled, fast_cold), and its least K 1.49 (coupled by 0.5, fast_cold); in bypass K stays at 1.10 (fast_cold, a passive path) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH each, coupled by 0.3, K is 1.28 (row k_ground), but uncoupled S11 reaches -8.4 dB and S22 -8.9 dB at fast_cold, and coupled by 0.5 K falls to 0.97 (the resized core before the bypass gave 0.94, doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit in gain mode is the receiver's largest signal, where Q2's peak Vce was 1.35 V at fast_cold on the core before the bypass (`make datasheet-runs`, doc/runs/func_max.txt, extracted) and 1.37 V with the bypass in place (`make overload`, below).
 
 ## Power-down and wake-up sequence
 
@@ -96,31 +96,75 @@ Each case was run on the extracted core at the five corners by `make sequence` (
 
 Ic1 here is I(Le) - I(Lb), which is Q1's collector current itself. With the reference 500 ns late, Q1 waits for it and then settles as in a normal wake-up. Left on while EN is low, the reference's current flows to VSS through S2. The glitch case falls at 147 ns, when Ic1 is about half way up, and the second rise settles as a fresh wake-up. The 20 ns pulse in sleep leaves MID at 0.19 to 0.41 V, since nothing discharges it while Q1 and Q2 are off, and the wake-up that follows settles within 55 ns, as a normal wake-up does. During the supply ramp Ic1 is within 2 % of its final value from about 9 us on, when VCC has reached about 1.6 V. VCAS follows VCC through the divider and is within 10 mV about 60 ns before the ramp ends at 10.1 us.
 
-With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), counted from EN's 50 % point and so still within the edge. Q2's largest Vce while it conducts is 1.46 V at slow_hot, within the 1.6 V of the vce2 rows. On the earlier core, whose Qref was fed straight from IREF, the same edge gave 1.66 V (doc/notes/en-slow-edge.md). Edges slower than 1 us have not been run on this core, hence the limit above.
+With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), counted from EN's 50 % point and so still within the edge. Q2's largest Vce while it conducts is 1.46 V at slow_hot, within the 1.6 V of the vce2 rows. On the earlier core, whose Qref was fed straight from IREF, the same edge gave 1.66 V (doc/notes/en-slow-edge.md). These out-of-sequence cases were run on the core before the bypass was added, when EN drove the core directly; lna_mode's Schmitt input now stands between them, and 10 us edges are covered under Modes and the bypass gain step.
+
+## Modes and the bypass gain step
+
+| EN | BYP | Mode | Amplifier | Through path | Reference into IREF | Supply current |
+|---|---|---|---|---|---|---|
+| low | either | sleep | off | open | must be off | 2.4 nA at fast_hot |
+| high | low | gain | on | open, shunt arm on, parting switch on | on | 4.51 mA at tt with the reference |
+| high | high | bypass | off, input detuned, tank parted from RFOUT | closed | must be off | 3.8 nA at fast_hot |
+
+EN and BYP are Schmitt inputs on VCC. lna_mode makes AMPEN, the core's own enable, as EN and not BYP, and THRU and THRUB, which drive the switches of the bypass, as EN and BYP. It orders them break before make: when BYP rises the amplifier is told to sleep first and the path closes 35 to 53 ns later, and when BYP falls the path opens first and the amplifier is told to wake 34 to 52 ns later. The board's reference must be on only while EN is high and BYP low. Left on in bypass it draws 100.1 to 100.4 uA through the sleeping core's S2 and does nothing else: Ic1 stays below 0.04 nA (`make reference-on`, doc/runs/reference_on.txt, extracted). A board that slows EN or BYP should keep the reference on until a ramp into sleep or bypass has ended and turn it on as the ramp back to gain mode begins, since the Schmitt inputs decide where in the ramp the mode changes.
+
+| Mode timing | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|
+| BYP rising: AMPEN low to THRU high | 43.3 | 52.9 | 51.8 | 35.8 | 34.9 | ns |
+| BYP falling: THRU low to AMPEN high | 42.2 | 51.6 | 50.3 | 34.9 | 33.8 | ns |
+| EN rising to AMPEN, EN falling to AMPEN | 1.6, 1.8 | 1.8, 2.1 | 2.1, 2.3 | 1.3, 1.5 | 1.5, 1.7 | ns |
+| Schmitt thresholds, rising and falling (BYP) | 1.20, 0.62 | 1.17, 0.55 | 1.15, 0.60 | 1.24, 0.64 | 1.23, 0.68 | V |
+| lna_mode's own supply current, asleep, gain, bypass | | | | | 1.08, 1.54, 1.78 | nA |
+
+These come from `make mode` (doc/runs/mode.txt), lna_mode's schematic alone with the loads of its outputs, 2 ns edges and then 10 us edges on EN and BYP. With the 10 us edges each output makes its four transitions and no more.
+
+The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted core, lna_mode and lna_bypass schematics):
+
+| Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|---|
+| S21 at 5.8 GHz in bypass | at least -8 | -4.34 | -4.11 | -5.47 | -3.58 | -4.64 | dB |
+| Gain step, gain-mode S21 less bypass S21 | | 18.72 | 18.79 | 17.70 | 19.19 | 18.23 | dB |
+| S11 in bypass, worst from 5.725 to 5.850 GHz | at most -9 | -22.1 | -23.0 | -20.5 | -22.1 | -21.3 | dB |
+| S22 in bypass, worst from 5.725 to 5.850 GHz | at most -9 | -11.08 | -11.45 | -10.85 | -10.94 | -10.71 | dB |
+| IIP3 in bypass, tones at 5.80 and 5.81 GHz, -15 and -5 dBm a tone | at least +10 | +28.2 | +26.3 | +24.7 | +31.2 | +29.5 | dBm |
+| Its third-order slope | 2.5 to 3.5 | 2.90 | 2.93 | 2.91 | 2.85 | 2.87 | |
+| Path settled after BYP rises, tone within 0.5 dB | at most 200 | 112.2 | 133.0 | 146.2 | 85.0 | 94.6 | ns |
+| Ic1 within 2 % after BYP falls | at most 1000 | 90.1 | 106.1 | 99.6 | 79.0 | 75.6 | ns |
+| VCAS within 10 mV after BYP falls | at most 1000 | 72.2 | 86.3 | 83.4 | 60.8 | 59.9 | ns |
+| Vce2 while Q2 conducts, both edges of BYP | at most 1.6 | 1.27 | 1.30 | 1.26 | 1.29 | 1.25 | V |
+| Largest tone through BYP rising, above the larger settled level | at most 1 | 0.028 | 0.034 | 0.037 | 0.015 | 0.018 | dB |
+| Largest tone through BYP falling, same | at most 1 | 0.003 | 0.005 | 0.009 | 0.001 | 0.002 | dB |
+| Supply current in bypass, reference off | at most 2 uA | | | | | 3.8 | nA |
+
+The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no tone, and the tone rows from a -30 dBm tone carried through one edge from that mode's operating point. The path's own input 1 dB compression point is +20.5 dBm at tt and +18.8 dBm at slow_hot, read between the 2 dB steps of `make bypass-compression` (doc/runs/bypass_compression.txt, extracted): the gain falls by 0.01 dB (tt) and 0.02 dB (slow_hot) from -10 to 0 dBm, and by 0.33 and 0.63 dB at +15 dBm. Those runs have no ESD device on RFIN or RFOUT; the chip's protection, which the architecture expects to start conducting near +7 dBm, sets the bypass's real limit and must be added to the rating.
+
+EN and BYP need no particular edge. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, the largest Vce2 while Q2 conducts is 1.26 to 1.31 V (slow_cold), and Ic1 is within 2 % of its final value 1.50 to 1.87 us after the returning ramp's 50 % point, that is about 50 ns after the Schmitt input switches, about two thirds of the way along the ramp (`make slow-edges`, doc/runs/slow_edges.txt, extracted). The datasheet's earlier limit of 1 us on EN's edge is retired.
+
+OVERLOAD_PARAGRAPH
 
 ## Electrical characteristics
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 | 14.75 | 14.81 | 12.55 | 16.11 | 14.23 | dB |
-| Noise figure at 5.8 GHz | at most 3.8 | 1.54 | 1.37 | 2.27 | 1.07 | 1.80 | dB |
-| S11, worst from 5.725 to 5.850 GHz | at most -9 | -18.5 | -21.9 | -21.2 | -13.2 | -15.5 | dB |
-| S22, worst from 5.725 to 5.850 GHz | at most -10 | -20.7 | -13.2 | -12.1 | -11.1 | -13.6 | dB |
-| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.68 | 14.69 | 12.44 | 16.09 | 14.21 | dB |
-| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +2.6 | +0.4 | -0.3 | -0.1 | +0.1 | dBm |
-| IIP3, same tones, model | at least -12 | +2.8 | +0.9 | +0.0 | +0.0 | +0.2 | dBm |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.80 | 2.85 | 4.08 | 1.67 | 2.81 | |
-| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.949 | 0.946 | 0.942 | 0.951 | 0.952 | |
-| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.66 | 1.54 | 1.73 | 1.47 | 1.82 | |
+| S21 at 5.8 GHz | at least 11 | 14.38 | 14.68 | 12.23 | 15.61 | 13.60 | dB |
+| Noise figure at 5.8 GHz | at most 3.8 | 1.67 | 1.46 | 2.40 | 1.19 | 1.97 | dB |
+| S11, worst from 5.725 to 5.850 GHz | at most -9 | -15.6 | -17.6 | -17.8 | -12.2 | -13.6 | dB |
+| S22, worst from 5.725 to 5.850 GHz | at most -10 | -25.3 | -14.4 | -12.5 | -11.5 | -14.4 | dB |
+| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.34 | 14.58 | 12.13 | 15.62 | 13.60 | dB |
+| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | IIP3T_ROW | dBm |
+| IIP3, same tones, model | at least -12 | IIP3M_ROW | dBm |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 3.20 | 3.18 | 4.21 | 2.45 | 3.26 | |
+| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.869 | 0.868 | 0.861 | 0.870 | 0.869 | |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.78 | 1.70 | 1.95 | 1.28 | 1.83 | |
 | Ic1 | 2.9 to 3.9 | 3.40 | 3.34 | 3.31 | 3.47 | 3.45 | mA |
 | Vce1 | at least 0.45 | 0.62 | 0.50 | 0.58 | 0.67 | 0.76 | V |
-| Vce2, peak with the -40 dBm tone | at most 1.6 | 1.21 | 1.24 | 1.15 | 1.26 | 1.16 | V |
+| Vce2, peak with the -40 dBm tone | at most 1.6 | 1.21 | 1.25 | 1.16 | 1.27 | 1.16 | V |
 | IREF pin, highest waking | at most 1.2 | 0.92 | 0.99 | 0.95 | 0.88 | 0.84 | V |
-| Q of the VCC bond against the decoupling | at most 5 | 1.25 | 1.27 | 1.27 | 1.27 | 1.29 | |
+| Q of the VCC bond against the decoupling | at most 5 | 1.26 | 1.28 | 1.29 | 1.27 | 1.29 | |
 | Active power, reference included | at most 10 | 8.12 | | | | | mW |
-| Supply current asleep | at most 2 uA | | | | | 1.30 | nA |
+| Supply current asleep | at most 2 uA | | | | | 2.38 | nA |
 
-Over mismatch, S21 is 14.56 dB at worst over 10 seeds at tt and 12.36 dB over 10 seeds at slow_hot, and the active power is 8.41 mW at worst over the 10 seeds at tt (rows s21_mismatch, s21_mismatch_slow_hot and power_mismatch). Over 30 seeds at tt Ic1 spans 3.22 to 3.59 mA, with a sigma of 2.46 % of its mean (rows ic1_mismatch and ic1_sigma). Four more sets of 30 seeds give sigmas of 2.4 to 4.1 % and Ic1 from 3.10 to 3.72 mA, and all 150 seeds together 3.3 % (`make mismatch-shares`, doc/runs/mismatch_shares.txt, extracted).
+Over mismatch, with the bypass's switches drawn too, S21 is 14.32 dB at worst over 10 seeds at tt and 12.19 dB over 10 seeds at slow_hot, and the active power is 8.51 mW at worst over the 10 seeds at tt (rows s21_mismatch, s21_mismatch_slow_hot and power_mismatch). Over 30 seeds at tt Ic1 spans 3.18 to 3.61 mA, with a sigma of 3.36 % of its mean (rows ic1_mismatch and ic1_sigma); before the bypass the same row read 2.46 %. Each seed draws for every device of the netlist, so with the bypass's devices added the 30 seeds are not the same draws as before; both figures lie within the 2.4 to 4.1 % of the five sets below, and no run separated the two causes. On the core before the bypass, four more sets of 30 seeds give sigmas of 2.4 to 4.1 % and Ic1 from 3.10 to 3.72 mA, and all 150 seeds together 3.3 % (`make mismatch-shares`, doc/runs/mismatch_shares.txt, extracted).
 
 The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Every bench places the LNA between 80 fF pads and 50 ohm ports, with the VCC bond of 1 nH and 0.2 ohm to a stiff supply, 50 pH of bonds on each ground, coupled by 0.3, and 10 pH shared by both. These bonds are part of the conditions. With every bond shorted, S21 reads 0.7 to 2.0 dB higher and S22 misses its limit at both slow corners (-9.3 dB at slow_hot), so a package with other bonds needs its own run (`make bonds`, doc/runs/bonds.txt, extracted). Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
 

@@ -23,3 +23,18 @@ In the final design the switch costs about 0.8 dB of gain-mode S21 at slow_hot (
 ## Finger width
 
 Every switch in lna_bypass has fingers of 1 um (the parting switch 2 um). The kit's sg13_hv card floats the bulk through 0.002 ng/w ohm, so an 8 um finger puts about 240 ohm behind the junctions, right where their loss at 5.8 GHz is largest. With the same widths, 8 um fingers cost 0.24 dB more NF at slow_hot in gain mode than 1 um fingers. Note that this rests on the card's bulk network. The extracted cell, with its own substrate ties, must confirm it once the block is drawn.
+
+## What each element costs in gain mode
+
+`make bypass-costs` (doc/runs/bypass_costs.txt) runs sparam and noise at slow_hot on copies of the tree, each with one element of lna_bypass taken out, on the extracted core with the lumped coils. Cex, Cm and L1 keep their retuned values in every copy, so each row is what its element costs in the design as built, not what the retune won back. The whole design reads S21 12.226 dB and NF 2.403 dB at slow_hot.
+
+| Taken out | Gain-mode S21 | Its cost | Gain-mode NF | Its cost |
+|---|---|---|---|---|
+| detune switch SDET (150 um) | 12.516 dB | 0.29 dB | 2.276 dB | 0.128 dB |
+| RFIN arm, CIN and SIN (200 um) | 12.356 dB | 0.13 dB | 2.324 dB | 0.079 dB |
+| RFOUT arm, COUT and SOUT (400 um) | 12.509 dB | 0.28 dB | 2.397 dB | 0.006 dB |
+| shunt arm, CSH and SSH (80 um) | 11.760 dB | -0.47 dB | 2.395 dB | -0.009 dB |
+| parting switch SAMP (600 um) and its block CAMP, as shorts | 12.966 dB | 0.74 dB | 2.381 dB | 0.022 dB |
+| the wire loads of lna_bypass | 12.265 dB | 0.04 dB | 2.387 dB | 0.016 dB |
+
+The shunt arm's cost is negative, because the matches were tuned with it on: with it on the middle of the open path sits at VSSO, and the open arms' off capacitance loads RFIN and RFOUT to ground; without it they hang from a floating node. That reading of the 0.47 dB was not run separately. Cex's shrink from 13.6 to 12.8 um, which makes room for the detune switch's 31 fF, and the tank's retune are not in this list, because they are in lna_core and ip/lna.spice, not in lna_bypass.
