@@ -4,6 +4,8 @@ coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN 
 
 The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror through an rppd feed resistor. The kit draws one mismatch factor for each npn13G2 instance, so Q1 is twelve instances and Qref eight, and two sg13_hv mirrors turn the 100 uA reference round and multiply it by 7.75 to feed them. The cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn everything off.
 
+A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches, series, shunt and series, with 3.6 to 5.5 dB of loss over the corners, a gain step of 18.7 dB at tt. A switch across Q1's base and emitter detunes the sleeping amplifier's input, and a series switch on the gain path's output parts the sleeping tank from RFOUT. The mode decode, lna_mode, takes EN and BYP through Schmitt triggers and orders the switches break before make: the amplifier sleeps before the path closes, and the path opens before the amplifier wakes.
+
 The IP has two grounds. VSS returns the input stage (Le, the bias blocks and every substrate tie) and VSSO returns the output tank and the supply decoupling, each on bonds of its own, so that the tank's current stays off the bond that closes Q1's input loop. A small snubber (Rgnd with Cgnd) across the two damps their resonance with the bonds near 20 GHz and keeps them apart at DC.
 
 ```
@@ -20,7 +22,25 @@ The IP has two grounds. VSS returns the input stage (Le, the bias blocks and eve
  EN ── lna_enable ── ENB ──> S2, S3, S5 (EN to S4)         Cdd with its damping from VCC to VSSO
 ```
 
-Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device in the drawn core, lna_core.
+Double lines are the coils, lumped models outside the drawn core. Everything else is a kit device in the drawn core, lna_core. Around it, the subcircuit lna (ip/lna.spice) adds the mode decode and the bypass path, which are schematics with estimated wire loads and are not drawn yet:
+
+```
+ EN ──┐                      AMPEN ──> lna_core's EN
+ BYP ─┴─ lna_mode (Schmitt, ──> THRU, THRUB ──> the switches of lna_bypass
+          break before make)
+
+ RFIN ─┬──────────────────── lna_core ── AMPOUT ── SAMP (on in gain mode) ── CAMP ──┬── RFOUT
+       │                     BASE ── SDET (on in bypass) ── EMIT                     │
+       └── CIN ── SIN ── NMID ── SOUT ── COUT ───────────────────────────────────────┘
+                          │
+                         CSH ── SSH (on in gain mode) ── VSSO
+```
+
+| EN | BYP | Mode | Amplifier | Through path | Reference |
+|---|---|---|---|---|---|
+| low | either | sleep | off | open | off |
+| high | low | gain | on | open, shunt arm on | on |
+| high | high | bypass | off, input detuned, tank parted | closed | off |
 
 ## Results
 
@@ -28,32 +48,44 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 dB | 14.75 dB | 12.55 dB | slow_hot |
-| Noise figure at 5.8 GHz | at most 3.8 dB | 1.54 dB | 2.27 dB | slow_hot |
-| S11, 5.725 to 5.850 GHz | at most -9 dB | -18.5 dB | -13.2 dB | fast_cold |
-| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -20.7 dB | -11.1 dB | fast_cold |
-| Ic1 within 2 % after EN rises | at most 1000 ns | 49 ns | 55 ns | slow_cold |
-| VCAS within 10 mV after EN rises | at most 1000 ns | 27 ns | 32 ns | slow_cold |
-| Powered-down supply current | at most 2 uA | | 1.30 nA | fast_hot |
+| S21 at 5.8 GHz | at least 11 dB | 14.38 dB | 12.23 dB | slow_hot |
+| Noise figure at 5.8 GHz | at most 3.8 dB | 1.67 dB | 2.40 dB | slow_hot |
+| S11, 5.725 to 5.850 GHz | at most -9 dB | -15.6 dB | -12.2 dB | fast_cold |
+| S22, 5.725 to 5.850 GHz (own row) | at most -10 dB | -25.3 dB | -11.5 dB | fast_cold |
+| Ic1 within 2 % after EN rises | at most 1000 ns | 49.5 ns | 55.7 ns | slow_cold |
+| VCAS within 10 mV after EN rises | at most 1000 ns | 28.7 ns | 33.0 ns | slow_cold |
+| Powered-down supply current | at most 2 uA | | 2.38 nA | fast_hot |
 | Active power, reference included | at most 10 mW | 8.12 mW | | |
-| Transient gain after wake-up | at least 11 dB | 14.68 dB | 12.44 dB | slow_hot |
-| Rollett K, 0.5 to 20 GHz | above 1 | 2.80 | 1.67 | fast_cold |
-| abs(delta), 0.5 to 20 GHz | below 1 | 0.949 | 0.952 | fast_hot |
-| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.66 | 1.47 | fast_cold |
-| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.28 V | 1.31 V | slow_cold |
-| S21 over 10 mismatch seeds | at least 11 dB | | 14.56 dB | tt |
-| Active power over 10 mismatch seeds | at most 10 mW | | 8.41 mW | tt |
-| S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 12.36 dB | slow_hot |
-| Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.22 to 3.59 mA | | tt |
-| Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 2.46 % | | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +2.6 dBm | -0.3 dBm | slow_hot |
-| IIP3 (model) | at least -12 dBm | +2.8 dBm | +0.0 dBm | slow_hot |
-| Model S21 against transistors | within 0.5 dB | 0.010 dB | 0.012 dB | slow_cold |
-| Model IIP3 against transistors (own row) | within 1.5 dB | +0.16 dB | +0.40 dB | slow_cold |
-| Noise figure, stretch | at most 2.8 dB | 1.54 dB | | |
-| Wake-up, stretch | at most 300 ns | 49 ns | | |
+| Transient gain after wake-up | at least 11 dB | 14.34 dB | 12.13 dB | slow_hot |
+| Rollett K, 0.5 to 20 GHz | above 1 | 3.20 | 2.45 | fast_cold |
+| abs(delta), 0.5 to 20 GHz | below 1 | 0.869 | 0.870 | fast_cold |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared (own row) | above 1 | 1.78 | 1.28 | fast_cold |
+| Vce2 while Q2 conducts, waking and going to sleep (own rows) | at most 1.6 V | 1.27 V | 1.30 V | slow_cold |
+| S21 over 10 mismatch seeds | at least 11 dB | | 14.32 dB | tt |
+| Active power over 10 mismatch seeds | at most 10 mW | | 8.51 mW | tt |
+| S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 12.19 dB | slow_hot |
+| Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.18 to 3.61 mA | | tt |
+| Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 3.36 % | | tt |
+| IIP3 on the transistors (own row) | at least -12 dBm | IIP3T_TT | IIP3T_W | IIP3T_WHERE |
+| IIP3 (model) | at least -12 dBm | IIP3M_TT | IIP3M_W | IIP3M_WHERE |
+| Model S21 against transistors | within 0.5 dB | MS21_TT | MS21_W | MS21_WHERE |
+| Model IIP3 against transistors (own row) | within 1.5 dB | MIIP3_TT | MIIP3_W | MIIP3_WHERE |
+| Noise figure, stretch | at most 2.8 dB | 1.67 dB | | |
+| Wake-up, stretch | at most 300 ns | 49.5 ns | | |
+| S21 at 5.8 GHz in bypass | at least -8 dB | -4.34 dB | -5.47 dB | slow_hot |
+| S11 in bypass, 5.725 to 5.850 GHz | at most -9 dB | -22.1 dB | -20.5 dB | slow_hot |
+| S22 in bypass, 5.725 to 5.850 GHz | at most -9 dB | -11.1 dB | -10.7 dB | fast_hot |
+| IIP3 in bypass, -15 and -5 dBm a tone | at least +10 dBm | +28.2 dBm | +24.7 dBm | slow_hot |
+| Its third-order slope | 2.5 to 3.5 | 2.90 | 2.85 | fast_cold |
+| Supply current in bypass, reference off | at most 2 uA | | 3.8 nA | fast_hot |
+| Path settled after BYP rises, tone within 0.5 dB | at most 200 ns | 112 ns | 146 ns | slow_hot |
+| Ic1 within 2 % after BYP falls | at most 1000 ns | 90 ns | 106 ns | slow_cold |
+| VCAS within 10 mV after BYP falls | at most 1000 ns | 72 ns | 86 ns | slow_cold |
+| Vce2 while Q2 conducts, both edges of BYP | at most 1.6 V | 1.27 V | 1.30 V | slow_cold |
+| Largest tone through a BYP edge, above the larger settled level | at most 1 dB | 0.028 dB | 0.037 dB | slow_hot |
+| NF at tt in gain mode with the bypass in place (stretch) | at most 1.70 dB | 1.67 dB | | |
 
-Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.93 to 2.97 measured). The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (SLOPES measured). The bypass rows are judged with lna_mode and lna_bypass as schematics with estimated wire loads, since neither is drawn yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -70,9 +102,9 @@ python3 -m pip install pytest scikit-rf scipy matplotlib
 make sim
 ```
 
-`make sim` runs every bench at tt and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
+`make sim` runs every bench of signoff/lna.toml at tt, the model bench and the bypass benches included, on JOBS cores (4 by default), and prints the table. `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
 
-Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH, coupled by 0, 0.3 or 0.5), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (six out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart, then the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot), `make bonds` (sparam at the five corners with the benches' bonds and with every bond shorted) and `make model-example CORNER=tt` (the model's example deck with the card of one corner, beside the sparam bench at that corner). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make mismatch-shares` runs sparam over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH, coupled by 0, 0.3 or 0.5, in gain mode and in bypass), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (six out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart, then the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot), `make bonds` (sparam at the five corners with the benches' bonds and with every bond shorted), `make mode` (lna_mode alone with its loads, 2 ns and 10 us edges, five corners), `make bypass-runs` (10 us edges on EN and on BYP at the five corners, a tone of -30 to 0 dBm held 2 us in gain mode before BYP rises, the reference left on in bypass, and the bypass's compression), `make bypass-costs` (each element of the bypass at its cost in gain mode at slow_hot) and `make model-example CORNER=tt` (the model's example deck with the card of one corner, beside the sparam bench at that corner). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make mismatch-shares` runs sparam over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
 
 The datasheet for a designer who integrates the macro is doc/datasheet.md: pins, operating and package limits, the power-down and wake-up sequence with the out-of-sequence cases, the electrical table, the curves, the sensitivities and the behavioural model.
 
@@ -89,16 +121,17 @@ model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF 
 | VCC | supply, 1.71 to 1.89 V |
 | VSS | input-stage ground and substrate, on bonds of its own |
 | VSSO | output-stage ground for the tank and the supply decoupling, on bonds of its own |
-| EN | enable, CMOS at VCC levels, high for active |
-| IREF | 100 uA reference into the IP, off while EN is low |
+| EN | enable, CMOS at VCC levels with a Schmitt input, high for active |
+| BYP | bypass, CMOS at VCC levels with a Schmitt input, high for the bypass while EN is high |
+| IREF | 100 uA reference into the IP, on only while EN is high and BYP low |
 
-The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.47 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared (doc/runs/ground_returns.txt, extracted core). At 50 pH K stays at 1.27 or more at every coupling (k = 0.5, fast_cold) and S22 at -10.5 dB or better. At 100 pH S22 reaches -9.7 dB at fast_cold with k = 0.3, and with k = 0.5 K falls to 0.94. The datasheet therefore limits each ground to 50 pH (doc/notes/ground-bonds-after-resize.md).
+The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.28 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared, in gain mode and in bypass (doc/runs/ground_returns.txt, extracted core with the bypass's schematics). At 50 pH on each ground, coupled by 0 to 0.5 with 25 pH shared, gain mode keeps K at 1.49 or more (k = 0.5, fast_cold), S22 at -11.0 dB or better and S11 at -11.3 dB or better (both uncoupled, fast_cold), and bypass keeps K at 1.10 (fast_cold; the path is passive) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH gain mode's S11 reaches -8.4 dB and S22 -8.9 dB with the bonds uncoupled, and K falls to 0.97 with them coupled by 0.5, so the limit of 50 pH a ground stands (doc/notes/ground-bonds-after-resize.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a block |
+| ip/ | one hand-written SPICE subcircuit a block: lna_core and its blocks, lna_mode, lna_bypass, the coils, and lna, which joins them |
 | layout/ | the klayout.db script that draws lna_core, its picture, and the kit-rule script |
 | benches/ | ngspice testbenches, one a figure group, the shared fixtures, and the configuration of the recorded runs |
 | meas/ | measurement code for what ngspice's own measures can't give |
