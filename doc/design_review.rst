@@ -399,7 +399,7 @@ The bypass plan's findings, BP1 to BP9, with the fix as built and what covers it
    * - BP5
      - A strong signal in gain mode overstresses Q2 before BYP is raised.
      - serious
-     - No protection is added. OVERLOAD_SUMMARY
+     - No protection is added. With a tone held 2 us in gain mode before BYP rises, Vce2 while Q2 conducts passes 1.6 V from about -22.5 dBm at fast_cold (1.71 V at -20 dBm, 2.95 V at -10 dBm), and BYP's edge adds at most 0.03 V to the hold. The datasheet rates the gain mode's input at -23 dBm for any time and gives no time-limited rating above it; -5 and 0 dBm did not finish.
      - ``make overload`` (doc/runs/overload.txt).
    * - BP6
      - A tone through BYP's edges at 2 ps steps would take CI past 30 minutes, and a tone puts 7 to 11 % of Ic1 on Le's current.

@@ -66,10 +66,10 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 | S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 12.19 dB | slow_hot |
 | Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.18 to 3.61 mA | | tt |
 | Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 3.36 % | | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | IIP3T_TT | IIP3T_W | IIP3T_WHERE |
-| IIP3 (model) | at least -12 dBm | IIP3M_TT | IIP3M_W | IIP3M_WHERE |
-| Model S21 against transistors | within 0.5 dB | MS21_TT | MS21_W | MS21_WHERE |
-| Model IIP3 against transistors (own row) | within 1.5 dB | MIIP3_TT | MIIP3_W | MIIP3_WHERE |
+| IIP3 on the transistors (own row) | at least -12 dBm | +3.1 dBm | -0.2 dBm | slow_hot |
+| IIP3 (model) | at least -12 dBm | +3.3 dBm | +0.0 dBm | slow_hot |
+| Model S21 against transistors | within 0.5 dB | 0.011 dB | 0.018 dB | slow_hot |
+| Model IIP3 against transistors (own row) | within 1.5 dB | +0.18 dB | +0.33 dB | slow_cold |
 | Noise figure, stretch | at most 2.8 dB | 1.67 dB | | |
 | Wake-up, stretch | at most 300 ns | 49.5 ns | | |
 | S21 at 5.8 GHz in bypass | at least -8 dB | -4.34 dB | -5.47 dB | slow_hot |
@@ -85,7 +85,7 @@ Every figure below comes from the extracted core: lna_core drawn by layout/lna_c
 | Largest tone through a BYP edge, above the larger settled level | at most 1 dB | 0.028 dB | 0.037 dB | slow_hot |
 | NF at tt in gain mode with the bypass in place (stretch) | at most 1.70 dB | 1.67 dB | | |
 
-Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (SLOPES measured). The bypass rows are judged with lna_mode and lna_bypass as schematics with estimated wire loads, since neither is drawn yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 2.98 measured). The bypass rows are judged with lna_mode and lna_bypass as schematics with estimated wire loads, since neither is drawn yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The drawn core also passes `signoff run signoff/lna_core.toml` on its own: zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold. What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # coupledemitter-lna datasheet
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.45, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.48, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
 
 A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.6 to 5.5 dB of loss, a gain step of 18.7 dB at tt. The mode decode (lna_mode) and the bypass path (lna_bypass) are schematics with estimated wire loads and are not drawn yet, so every bypass figure below comes from the extracted core beside those two schematics.
 
@@ -140,7 +140,22 @@ The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no t
 
 EN and BYP need no particular edge. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, the largest Vce2 while Q2 conducts is 1.26 to 1.31 V (slow_cold), and Ic1 is within 2 % of its final value 1.50 to 1.87 us after the returning ramp's 50 % point, that is about 50 ns after the Schmitt input switches, about two thirds of the way along the ramp (`make slow-edges`, doc/runs/slow_edges.txt, extracted). The datasheet's earlier limit of 1 us on EN's edge is retired.
 
-OVERLOAD_PARAGRAPH
+### Overload before BYP rises
+
+A strong signal can arrive in gain mode before the receiver's gain control raises BYP. `make overload` holds a tone at 5.8 GHz in gain mode for 2 us and then raises BYP, at tt and at the two fast corners, where Q2's swing is largest (doc/runs/overload.txt, extracted). "While Q2 conducts" here takes the current of the coil that feeds Q2's collector averaged over one period of the tone, because that coil also carries the tank's circulating current, which Q2 does not.
+
+| Tone at RFIN | tt | fast_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| -30 dBm | 1.30, 1.32 | 1.37, 1.39 | 1.24, 1.27 | V |
+| -25 dBm | 1.39, 1.40 | 1.49, 1.49 | 1.34, 1.34 | V |
+| -20 dBm | 1.56, 1.56 | 1.71, 1.71 | 1.51, 1.51 | V |
+| -15 dBm | 1.87, 1.87 | 2.11, 2.11 | 1.82, 1.82 | V |
+| -10 dBm | 2.51, 2.51 | 2.95, 2.95 | 2.49, 2.49 | V |
+| -5 and 0 dBm | no figure | no figure | no figure | |
+
+Each cell gives the largest Vce2 while Q2 conducts during the 2 us hold, then after BYP rises. BYP's edge adds at most 0.03 V to what the hold gives, so the stress is the hold's. Vce2 passes the 1.6 V of the vce2 rows at about -22.5 dBm at fast_cold, -19.4 dBm at tt and -18.5 dBm at fast_hot (read between the 5 dB steps). At -5 and 0 dBm no run finished: at tt and at fast_cold 0 dBm ngspice had not finished within signoff's 30 minutes, and the others stopped with "timestep too small" in Q1 within the first 0.11 us, which the record shows as failures.
+
+The overload rating is therefore -23 dBm at RFIN in gain mode, for any time, and the datasheet gives no time-limited rating above it: no reliability data for the npn13G2 above 1.6 V was run here. The design adds no protection. A receiver that can meet stronger signals must raise BYP before they pass -23 dBm; in bypass the amplifier is asleep and the path itself holds to +18 dBm.
 
 ## Electrical characteristics
 
@@ -151,8 +166,8 @@ OVERLOAD_PARAGRAPH
 | S11, worst from 5.725 to 5.850 GHz | at most -9 | -15.6 | -17.6 | -17.8 | -12.2 | -13.6 | dB |
 | S22, worst from 5.725 to 5.850 GHz | at most -10 | -25.3 | -14.4 | -12.5 | -11.5 | -14.4 | dB |
 | Transient gain, -40 dBm tone after wake-up | at least 11 | 14.34 | 14.58 | 12.13 | 15.62 | 13.60 | dB |
-| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | IIP3T_ROW | dBm |
-| IIP3, same tones, model | at least -12 | IIP3M_ROW | dBm |
+| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +3.1 | +0.5 | -0.2 | +0.4 | +0.6 | dBm |
+| IIP3, same tones, model | at least -12 | +3.3 | +0.9 | +0.0 | +0.7 | +0.8 | dBm |
 | Rollett K, least from 0.5 to 20 GHz | above 1 | 3.20 | 3.18 | 4.21 | 2.45 | 3.26 | |
 | abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.869 | 0.868 | 0.861 | 0.870 | 0.869 | |
 | Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.78 | 1.70 | 1.95 | 1.28 | 1.83 | |
@@ -221,26 +236,26 @@ Its agreement with the extracted core, from the model bench in `signoff run sign
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.010 | 0.012 | 0.012 | 0.007 | 0.011 | dB |
-| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.16 | +0.40 | +0.24 | +0.26 | +0.24 | dB |
-| Noise figure, model | 1.535 | 1.365 | 2.266 | 1.070 | 1.798 | dB |
-| Noise figure, transistors | 1.536 | 1.366 | 2.268 | 1.070 | 1.800 | dB |
-| Ic1 within 2 % after EN, model | 50.4 | 56.7 | 51.5 | 46.9 | 44.5 | ns |
-| Ic1 within 2 % after EN, transistors | 49.0 | 55.2 | 50.0 | 45.5 | 43.0 | ns |
+| S21 at 5.8 GHz, model less transistors (row model_s21, at most 0.5 dB) | 0.011 | 0.011 | 0.018 | 0.014 | 0.016 | dB |
+| Two-tone IIP3, model less transistors (row iip3_model, within 1.5 dB) | +0.18 | +0.33 | +0.19 | +0.24 | +0.21 | dB |
+| Noise figure, model | 1.678 | 1.474 | 2.422 | 1.198 | 1.982 | dB |
+| Noise figure, transistors | 1.666 | 1.463 | 2.403 | 1.189 | 1.970 | dB |
+| Ic1 within 2 % after EN, model | 52.6 | 58.9 | 53.9 | 48.8 | 46.6 | ns |
+| Ic1 within 2 % after EN, transistors | 49.5 | 55.7 | 50.4 | 46.1 | 43.6 | ns |
 | gm at 5.8 GHz | 112.1 | 125.1 | 90.7 | 137.5 | 98.3 | mS |
-| C_T = Cin + Cex | 510 | 567 | 564 | 458 | 453 | fF |
-| Cex, from the extracted netlist | 280 | 307 | 307 | 252 | 252 | fF |
-| K = Cin/C_T | 0.452 | 0.458 | 0.455 | 0.450 | 0.444 | |
-| Time constant of the slow third-order term | 4.1 | 4.6 | 3.9 | 3.7 | 3.6 | ns |
-| Bias time constant | 12.5 | 14.1 | 12.8 | 11.6 | 11.0 | ns |
+| C_T = Cin + Cex | 478 | 532 | 529 | 429 | 425 | fF |
+| Cex, from the extracted netlist | 248 | 272 | 272 | 223 | 223 | fF |
+| K = Cin/C_T | 0.482 | 0.488 | 0.485 | 0.480 | 0.474 | |
+| Time constant of the slow third-order term | 4.2 | 4.6 | 4.0 | 3.8 | 3.8 | ns |
+| Bias time constant | 12.7 | 14.2 | 12.9 | 11.8 | 11.1 | ns |
 
-The model's noise figure reads within 0.002 dB of the transistors', and below them. It read 0.03 to 0.04 dB high while LBIN's noise was a source of its own to VSS, because part of that noise is the thermal noise of Cbin's series resistance, which lies between RFIN and LBIN (doc/notes/model-noise.md). The model's wake-up is about 1.5 ns slow, because one time constant stands in for a delay followed by a rise.
+With the bypass in place the model's noise figure reads 0.008 to 0.019 dB above the transistors'; on the core alone it read within 0.002 dB, and below them. What the added 0.01 dB comes from was not run down. Earlier still it read 0.03 to 0.04 dB high while LBIN's noise was a source of its own to VSS, because part of that noise is the thermal noise of Cbin's series resistance, which lies between RFIN and LBIN (doc/notes/model-noise.md). The model's wake-up is about 3 ns slow, because one time constant stands in for a delay followed by a rise.
 
 The model carries its linear part exactly at 5.8 GHz only. Away from the band its admittances are those of fixed conductances and capacitances, so it is not a model for stability or out-of-band work. Its noise is white, with the correlation fitted at 5.8 GHz. The bias follows EN with one time constant and does not model the power-down state or the out-of-sequence cases. Above about -10 dBm of input the model leaves its range (see Linearity), so it is a model for the small-signal gain, noise and third-order products, not for blocking or saturation.
 
 ### Using the model
 
-`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` on one core (MODEL_CARD_MINUTES), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
+`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` on one core (about 21 minutes a corner in CI, where the model bench shares 8 cores with the other benches; it has not been timed alone), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
 
 The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a subcircuit lna_core with the drawn core's ports, so it takes the place of the core's netlist. Its ports, in order:
 
