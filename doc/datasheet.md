@@ -1,6 +1,6 @@
 # coupledemitter-lna datasheet
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.48, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2.5 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.48, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
 
 A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.6 to 5.5 dB of loss, a gain step of 18.7 dB at tt. The mode decode (lna_mode) and the bypass path (lna_bypass) are schematics with estimated wire loads and are not drawn yet, so every bypass figure below comes from the extracted core beside those two schematics.
 
@@ -65,7 +65,7 @@ The package limit comes from S22 and, with strongly coupled bonds, from stabilit
 
 ## Power-down and wake-up sequence
 
-Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN with an edge under 1 us. To sleep, lower EN and turn the reference off together. While EN is low the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
+Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN, with any edge up to the 10 us that was run (see Modes and the bypass gain step). To sleep, lower EN and turn the reference off together. While EN is low, or BYP is high, the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
 
 ![Waking and going to sleep at tt](timing_tt.png)
 
@@ -73,13 +73,13 @@ The figure comes from the wake and pdown benches at tt on the extracted core (`m
 
 | Corner | Ic1 within 2 % after EN | VCAS within 10 mV after EN | Largest Vce2 while Q2 conducts, waking / sleeping | Supply current asleep |
 |---|---|---|---|---|
-| tt | 49.0 ns | 27.4 ns | 1.17 / 1.28 V | |
-| slow_cold | 55.2 ns | 31.6 ns | 1.21 / 1.31 V | |
-| slow_hot | 50.0 ns | 28.9 ns | 1.12 / 1.27 V | |
-| fast_cold | 45.5 ns | 22.5 ns | 1.22 / 1.29 V | |
-| fast_hot | 43.0 ns | 22.8 ns | 1.12 / 1.25 V | 1.30 nA |
+| tt | 49.5 ns | 28.7 ns | 1.17 / 1.27 V | |
+| slow_cold | 55.7 ns | 33.0 ns | 1.21 / 1.30 V | |
+| slow_hot | 50.4 ns | 30.8 ns | 1.12 / 1.26 V | |
+| fast_cold | 46.1 ns | 23.6 ns | 1.22 / 1.29 V | |
+| fast_hot | 43.6 ns | 24.8 ns | 1.12 / 1.25 V | 2.38 nA |
 
-These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. In the first 7 ns after EN rises, Q2 charges MID through its own emitter, at up to 12 uA (0.35 % of its active current) with up to 1.63 V across it at fast_hot (the wake bench at fast_hot, rerun with Q2's current and Vce written out). That is below the 1 % threshold and is stated here for the reliability review.
+These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. In the first 7 ns after EN rises, Q2 charges MID through its own emitter, at up to 12 uA (0.35 % of its active current) with up to 1.63 V across it at fast_hot (the wake bench at fast_hot on the core before the bypass, rerun with Q2's current and Vce written out). That is below the 1 % threshold and is stated here for the reliability review.
 
 ### Out of sequence
 
@@ -197,20 +197,22 @@ These four come from the sparam, noise_band, stab and wake benches at tt on the 
 
 | Figure | tt | slow_hot | Unit | Source |
 |---|---|---|---|---|
-| IIP3, two tones 10 MHz apart at -35 dBm a tone | +2.6 | -0.3 | dBm | extracted (bench twotone) |
-| IIP3, same, from the model | +2.8 | +0.0 | dBm | model (bench model) |
+| IIP3, two tones 10 MHz apart at -35 dBm a tone | +3.1 | -0.2 | dBm | extracted (bench model, with the bypass) |
+| IIP3, same, from the model | +3.3 | +0.0 | dBm | model (bench model, with the bypass) |
 | IIP3 from the model, tones from -40 to -15 dBm a tone | +2.5 to +3.3 | +0.0 to -2.1 | dBm | model (`make linearity`) |
 | IIP3 from the model at -10 dBm a tone | +4.3 | none, the run stalls | dBm | model (`make linearity`) |
 | Input 1 dB compression point | -7.3 | -7.6 | dBm | extracted (`make linearity`) |
 | Input 1 dB compression point, from the model | -0.6 | -10.6 | dBm | model (`make linearity`) |
 
-slow_hot is the corner of least IIP3. The record of `make linearity` is doc/runs/model_linearity.txt, failures included. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain rises by 0.03 dB up to -6 dBm and its 1 dB point lies 6.7 dB above the transistors', and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
+slow_hot is the corner of least IIP3. The rows below the first two come from `make linearity` on the core before the bypass (doc/runs/model_linearity.txt, failures included), which has not been run again. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain rises by 0.03 dB up to -6 dBm and its 1 dB point lies 6.7 dB above the transistors', and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
 
 ![Compression on the extracted core and the model, and two-tone products from the model, at tt](linearity_tt.png)
 
-The IIP3 depends on the tones' spacing, because VCAS carries the square of the signal back to Q1 with a time constant of about 4 ns. `make linearity` records the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart (doc/runs/iip3_spacing.txt, extracted): +2.6, -0.4 and -1.2 dBm at tt, and -0.3, -0.8 and -0.9 dBm at slow_hot. The specification's figure is at a 10 MHz spacing.
+The IIP3 depends on the tones' spacing, because VCAS carries the square of the signal back to Q1 with a time constant of about 4 ns. `make linearity` records the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart (doc/runs/iip3_spacing.txt, extracted): +2.6, -0.4 and -1.2 dBm at tt, and -0.3, -0.8 and -0.9 dBm at slow_hot. The specification's figure is at a 10 MHz spacing. That record is from the core before the bypass was added.
 
 ## Sensitivities
+
+The recorded runs in this table (all but the rows of `signoff run`) were made on the core before the bypass was added and its Cex, Cm and L1 were retuned, and have not been run again.
 
 | What | Run | Result |
 |---|---|---|
@@ -218,7 +220,7 @@ The IIP3 depends on the tones' spacing, because VCAS carries the square of the s
 | S21 and S22 with the drawn VSSO return (5.2 pH) | `make tank-return`, doc/runs/tank_return.txt, extracted, slow_hot | S21 12.55 dB, S22 -11.72 dB (-11.98 dB without it) |
 | S21 and S22 with 30 fF more on COLL | same run | S21 12.34 dB, S22 -8.67 dB: the tank has about 15 fF of room before S22 crosses -10 dB |
 | Q2's peak Vce with a -30 dBm tone | `make datasheet-runs`, doc/runs/func_max.txt, extracted, five corners | 1.21 to 1.35 V (fast_cold), gain within 0.03 dB of the -40 dBm figure |
-| Ic1 over 30 mismatch seeds at tt | rows ic1_mismatch and ic1_sigma of `signoff run signoff/lna.toml`, extracted | sigma 2.46 % of the mean, 3.22 to 3.59 mA; 3.3 % over 150 seeds |
+| Ic1 over 30 mismatch seeds at tt | rows ic1_mismatch and ic1_sigma of `signoff run signoff/lna.toml`, extracted | sigma 3.36 % of the mean, 3.18 to 3.61 mA; 3.3 % over 150 seeds on the core before the bypass |
 | Where Ic1's mismatch comes from, at tt | `make mismatch-shares`, doc/runs/mismatch_shares.txt, schematic, one device at a time over 30 seeds | Qref's eight instances 54 % of the variance, Q1's twelve 36 %, the sg13_hv mirrors 7 %, the benches' reference mirror 2 % |
 
 Le's DC resistance sets Ic1 because each of Qref's eight emitter resistors copies 36 times Le's 0.35 ohm, with each Qref emitter carrying the current of one of Q1's 36. A drawn Le with more DC resistance runs Ic1 low, and the emitter resistors (XRE1 to XRE8 in ip/lna_bias.spice) should then be redrawn to 36 times the coil's measured DC resistance. The tank needs the COLL wiring kept short, since capacitance that the extraction doesn't see detunes the output.
