@@ -1,4 +1,4 @@
-"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,sequence,twotone,tone,envelope} RAW ..."""
+"""Post-processing commands for the benches: python3 -m meas {stab,noise,settle,wake,sequence,twotone,tone,envelope,overload} RAW ..."""
 
 import argparse
 import re

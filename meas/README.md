@@ -15,6 +15,7 @@ The raw reader accepts binary and ASCII raw files with any number of plots. A co
 | `tone RAW --out V --emf E --freq F --from T1 --to T2` | one plot with `time`, V and E | `gain_db` |
 | `sequence RAW --event E --current I --vcas V --vce2 C --ic2 Q [--supply S --sleep-from T1 --sleep-to T2]` | one plot with `time` and the named vectors | `event_ns`, `ic_settle_ns` (within 2 %), `vcas_settle_ns` (within 10 mV), `settle_ns`, `vce2_max_v` (while Q2 carries more than 1 % of its active current), and `idd_sleep_ua` with `--supply` |
 | `envelope RAW --out V --event E --freq F --edge rise\|fall --final-window W --before-window W2 [--band-db B] [--cycles N]` | one plot with `time`, V and E | `event_ns`, `before_dbv`, `after_dbv`, `settle_ns` (within B, 0.5 dB by default), `peak_over_db` |
+| `overload RAW --vce2 C --ic2 Q --event T --hold-from T0 --active-from T1 --active-to T2 --period P` | one plot with `time`, C and Q | `ic2_active_ma` (Q's mean from T1 to T2), `vce2_hold_v` (T0 to T) and `vce2_edge_v` (T to the end), each the largest C where Q averaged over one period P exceeds 1 % of that mean |
 
 Vector names are matched without regard to case.
 
@@ -105,6 +106,10 @@ python3 -m meas envelope byp.raw --out "v(out)" --event "v(byp)" --freq 5.8e9 --
 ```
 
 A switch without overshoot from gain to bypass reads a `peak_over_db` slightly below 0, because the window centred on the event already holds part of the lower level. For a 20 dB step with a 2 ns time constant and two-cycle windows it reads -0.15 dB. Anything at the output that moves fast within a window also reads as tone. A slope of s V/s reads as an amplitude of s / (pi F), so a kick of 50 mV/ns from the switch reads as 2.7 mV at 5.8 GHz.
+
+### overload
+
+This command reads Q2's Vce while it conducts with a tone on. The coil that feeds Q2's collector then carries the tank's circulating current as well as Q2's, and that current alone can pass 1 % of Q2's active current after Q2 has stopped. Averaged over one period of the tone it falls away, and Q2's own current does not, so Q counts as conducting where its mean over the period that ends at each sample exceeds 1 % of its mean from T1 to T2. The first period of the record has no such mean and counts as not conducting. The command fails if Q's active mean is not positive, if a window lies outside the record or if Q2 does not conduct in a window.
 
 ## Notes on ngspice raw files
 
