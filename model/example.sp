@@ -36,6 +36,8 @@ CPADO OUT VSS 80f
 XLNA IN OUT VCC VSS VSSO EN BYP IREF lna
 
 .control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi build/model/lna_core.osdi
 set num_threads=1
 op

@@ -99,4 +99,6 @@ def test_example_deck_uses_the_benches_fixture():
     instance = re.search(r"^XLNA (.*) lna$", deck, re.M).group(1).split()
     assert len(instance) == len(ports) and instance[ports.index("BYP")] == "BYP"
     assert re.search(r"^pre_osdi build/model/lna_core\.osdi$", deck, re.M)
+    kit_osdi = re.findall(r"^pre_osdi \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/osdi/(\S+)$", deck, re.M)
+    assert kit_osdi == ["psp103.osdi", "r3_cmc.osdi"]
     assert re.search(r"^set num_threads=1$", deck, re.M)
