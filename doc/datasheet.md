@@ -276,7 +276,7 @@ The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a 
 | 11 | EN | enable |
 | 12 | IREF | 100 uA reference |
 
-ngspice must load the compiled model before it reads the netlist, either with a line `osdi build/model/lna_core.osdi` in .spiceinit or with `pre_osdi build/model/lna_core.osdi` in the deck's .control section. The model needs none of the kit's own OSDI files. A deck that also holds kit devices loads those as usual from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi (psp103.osdi for the MOS devices, r3_cmc.osdi for rppd).
+ngspice must load the compiled model before it reads the netlist, either with a line `osdi build/model/lna_core.osdi` in .spiceinit or with `pre_osdi build/model/lna_core.osdi` in the deck's .control section. The model needs none of the kit's own OSDI files. A deck that also holds kit devices loads those as usual from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi (psp103.osdi for the MOS devices, r3_cmc.osdi for rppd); the whole lna holds them in lna_mode and lna_bypass, so model/example.sp loads both with pre_osdi lines before the model's own.
 
 The coils are the subcircuits of ip/coils.spice, with the values of ip/lna.spice (listed under What the chip provides). ip/lna.spice joins them to lna_core, lna_mode and lna_bypass as the subcircuit lna (RFIN RFOUT VCC VSS VSSO EN BYP IREF), so a deck that includes the card, ip/coils.spice, ip/lna_mode.spice, ip/lna_bypass.spice and ip/lna.spice has the whole amplifier. The mode decode and the bypass stay on the kit's sg13_hv devices, rppd resistors and MIM capacitors, since the gain path runs through the bypass's parting switch and past its open arms (0.8 dB of S21 at slow_hot), so such a deck also loads the kit's MOS, resistor and capacitor libraries at the card's corner and the kit's OSDI files.
 
