@@ -1,13 +1,14 @@
 # coupledemitter-lna
 
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sparam stab noise wake pdown func supply model model_fit byp_idd byp_edges byp_rise byp_fall byp_twotone
+BENCHES := sparam stab noise wake pdown func supply model_fit byp_idd byp_edges byp_rise byp_fall byp_twotone
 PYTHON ?= python3
 JOBS ?= 4
 
 .PHONY: sim test pytest signoff results plots ground iip3-transistor crossings tank-return layout layout-png kit-rules clean
 
-# every bench of signoff/lna.toml at the typical corner on the extracted core, then the results table
+# every bench of signoff/lna.toml but the model bench (make model-card) at the typical
+# corner on the extracted core, then the results table
 sim: layout
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
