@@ -363,7 +363,7 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
    * - R51
      - The model's documents left a user guessing the pads' return, the sign of the bonds' coupling and the noise method, and gave ``make model-card`` as a few minutes where it took 18; ``make sim`` took 15 minutes on one core and its "every bench at tt" left out the model bench.
      - minor
-     - The datasheet states that the pads return to VSS, the coupling's sign convention (k = +0.3 with both bonds written towards the paddle) and the noise method, and gives the card's run time from the model bench's time in CI. ``make sim`` runs every bench of signoff/lna.toml at tt but the model bench, on JOBS cores, and the README says so and names ``make model-card`` for the model bench; on a clean clone it took 301 s with JOBS=4 (1158 s with the model bench in). model/example.sp takes the BYP port and the kit's libraries for the switches.
+     - The datasheet states that the pads return to VSS, the coupling's sign convention (k = +0.3 with both bonds written towards the paddle) and the noise method, and gives the card's run time, about 20 minutes (1204 s at tt in ``make model-example``). ``make sim`` runs every bench of signoff/lna.toml at tt but the model bench, on JOBS cores, and the README says so and names ``make model-card`` for the model bench; on a clean clone it took 301 s with JOBS=4 (1158 s with the model bench in). model/example.sp takes the BYP port and the kit's libraries for the switches.
      - The datasheet (Using the model); ``make sim``; tests/test_model_example.py, which checks the example against the benches' fixture, its includes and lna's ports.
 The bypass plan's findings, BP1 to BP9, with the fix as built and what covers it. The bypass's cells, lna_mode and lna_bypass, are schematics with estimated wire loads beside the extracted core.
 

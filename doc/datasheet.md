@@ -257,7 +257,7 @@ The model carries its linear part exactly at 5.8 GHz only. Away from the band it
 
 ### Using the model
 
-`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` on one core (about 21 minutes a corner in CI, where the model bench shares 8 cores with the other benches; it has not been timed alone), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
+`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` on one core (about 20 minutes: 1204 s for tt in the last `make model-example`, and 1253 to 1326 s a corner in CI, where it shares 8 cores with the other benches), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
 
 The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a subcircuit lna_core with the drawn core's ports, so it takes the place of the core's netlist. Its ports, in order:
 
@@ -298,7 +298,7 @@ make model-card CORNER=tt
 ngspice -b model/example.sp
 ```
 
-For another corner, change tt in the card's path and the kit's sections, temperature and supply to the corner's. `make model-example CORNER=tt` does that, taking the sections, temperature and supply from the sparam bench's run at that corner, runs the deck and the sparam bench, and records both (doc/runs/model_example.txt). That record is from the core before the bypass was added, when the example printed 14.760 dB at tt against the bench's 14.750 dB on the extracted core; it has not been run again with the bypass in place. The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
+For another corner, change tt in the card's path and the kit's sections, temperature and supply to the corner's. `make model-example CORNER=tt` does that, taking the sections, temperature and supply from the sparam bench's run at that corner, runs the deck and the sparam bench, and records both (doc/runs/model_example.txt). With the bypass in place the example prints 14.373 dB at tt against the bench's 14.384 dB on the extracted core (on the core before the bypass, 14.760 against 14.750 dB). The benches' pads are the kit's cparasitic, which follows the cap corner (72 fF at bcs and 88 fF at wcs), while the example's are plain 80 fF capacitors, so at the slow and fast corners the example's pads differ from the bench's. For noise, run the deck at the corner's temperature (.temp), since the model's own noise sources are fixed densities fitted at that temperature while the coils make the noise of theirs, and refer the output noise to a 290 K source as the noise bench does.
 
 ## What the chip provides
 
