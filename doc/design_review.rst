@@ -348,7 +348,7 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
    * - R48
      - CI took 4064 s on a clean clone with an empty HOME against the specification's 30 minutes: the model bench took about 17 minutes a corner, its fault reran it at every corner for one figure, and the transistors' two-tone ran four times a corner, each 0.6 us with a 2 ps step limit of which 0.4 us only woke the core.
      - serious
-     - The fault on Q1's emitters is aimed at a short bench, model_fit, which fits the model's linear part and reads Ic1. The transistors' two-tone runs once a corner, in the model bench, and both IIP3 rows read it. The two-tone decks start from the operating point, the tones ramp on over 50 ns, and the 2 ps steps cover 0.25 us. The bypass's tone decks use ngspice's default tolerances, and its faults are aimed at sparam and byp_idd. Every changed bench's figures before and after are in doc/runs/ci_bench_changes.txt. CI on a clean clone with an empty HOME took 1311 s with the bypass in: the spec check of lna 1220 s, its four faults 33 s, the pytest suite 43 s.
+     - The fault on Q1's emitters is aimed at a short bench, model_fit, which fits the model's linear part and reads Ic1. The transistors' two-tone runs once a corner, in the model bench, and both IIP3 rows read it. The two-tone decks start from the operating point, the tones ramp on over 50 ns, and the 2 ps steps cover 0.25 us. The bypass's tone decks use ngspice's default tolerances, and its faults are aimed at sparam and byp_idd. Every changed bench's figures before and after are in doc/runs/ci_bench_changes.txt. CI on a clean clone with an empty HOME took 1311 s and then 1356 s with the bypass in: the spec check of lna 1220 and 1258 s, its four faults 33 and 35 s, the pytest suite 43 and 47 s.
      - .ci/run, which prints its wall time.
    * - R49
      - The resized core gave up margin on heavier ground bonds (K 0.94 at fast_cold with 100 pH coupled by 0.5), and the bypass path changes the output's resonance.
