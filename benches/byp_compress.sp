@@ -22,8 +22,8 @@ VIREF IREFM IREF 0
 BEMF EMF 0 V = {sqrt(0.4*pow(10,pin/10))}*sin(3.6442474e10*time)*min(1, time/20n)
 RSRC EMF IN 50
 RLOAD OUT 0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

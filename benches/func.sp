@@ -20,8 +20,8 @@ VIREF IREFM IREF 0
 BEMF EMF 0 V = 6.3246m*sin(3.6442474e10*time)*min(1, max(0, (time - 0.9u)/50n))
 RSRC EMF IN 50
 RLOAD OUT 0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

@@ -10,8 +10,8 @@ XRIG VCC VSS VSSO EN BYP IREF rig_awake
 VEMF EMF 0 dc 0 ac 1
 RSRC EMF IN 50 noisy=0
 RLOAD OUT 0 50 noisy=0
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

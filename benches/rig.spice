@@ -26,9 +26,12 @@ KBONDS LVSS LVSSO {kground}
 LSHARED PADDLE 0 {lshared}
 .ends rig_ground
 
-* Bond pad, 80 fF to the die's ground (the kit's bondpad model has none)
-.subckt rig_pad PAD VSS
+* RF bond pad: 80 fF to the die's ground (the kit's bondpad model has none) and
+* the kit's 2 kV ESD pair, one diode to the die's VCC and one to VSS
+.subckt rig_pad PAD VCC VSS
 XPAD PAD VSS cparasitic c=80f
+XESDVDD VCC PAD VSS diodevdd_2kv
+XESDVSS VCC PAD VSS diodevss_2kv
 .ends rig_pad
 
 * 100 uA reference, an sg13_hv_pmos mirror from VCC whose sink follows ON (0 to 1 V).

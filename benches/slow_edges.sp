@@ -24,8 +24,8 @@ VIREF IREFM IREF 0
 * 50 ohm terminations through the pads
 RSRC IN 0 50
 RLOAD OUT 0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

@@ -9,8 +9,8 @@ XRIG VCC VSS VSSO EN BYP IREF rig_awake
 * ports through the pads
 V1 IN 0 dc 0 ac 1 portnum 1 z0 50
 V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

@@ -8,8 +8,8 @@ XRIG VCC VSS VSSO EN BYP IREF rig_awake
 BEMF EMF 0 V = {amp}*sin(3.6442474e10*time)*min(1, time/0.5n)
 RSRC EMF IN 50
 RLOAD OUT 0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

@@ -8,8 +8,8 @@ XRIG VCC VSS VSSO EN BYP IREF rig_awake
 VEMF EMF 0 dc 0 ac 1
 RSRC EMF IN 50
 RLOAD OUT 0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 

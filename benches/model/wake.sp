@@ -15,8 +15,8 @@ XREF BOARD IREF ON rig_reference
 
 RSRC IN 0 50
 RLOAD OUT 0 50
-XPADI IN VSS rig_pad
-XPADO OUT VSS rig_pad
+XPADI IN VCC VSS rig_pad
+XPADO OUT VCC VSS rig_pad
 
 XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 
