@@ -285,12 +285,12 @@ esd: layout
 		name=$${variant%%=*}; edit=$${variant#*=}; copy=build/esd/$$name; \
 		rm -rf $$copy; mkdir -p $$copy/build; cp -r ip benches signoff meas model $$copy/; cp -r build/layout $$copy/build/; \
 		sed -i "$$edit" $$copy/benches/rig.spice || status=1; \
-		(cd $$copy && signoff sim signoff/lna.toml sparam noise --corner $(FIVE_CORNERS) --at byp=0,1 --samples 0 -j 2 \
+		(cd $$copy && signoff sim signoff/lna.toml sparam noise --corner $(FIVE_CORNERS) --at byp=0,1 --samples 0 -j 1 \
 			--out build/esd > ../$$name.log 2>&1) & \
 	done; wait; \
 	for variant in $(ESD_VARIANTS); do \
 		name=$${variant%%=*}; edit=$${variant#*=}; copy=build/esd/$$name; \
-		echo "# $$name: sed '$$edit' benches/rig.spice" >> doc/runs/esd.txt; \
+		printf '%s\n' "# $$name: sed '$$edit' benches/rig.spice" >> doc/runs/esd.txt; \
 		grep -E '^XESDV' $$copy/benches/rig.spice >> doc/runs/esd.txt; \
 		grep -E '^(s21|s11|s22|nf),' $$copy/build/esd/spec/values.csv >> doc/runs/esd.txt || status=1; \
 		test "$$(grep -cE '^(s21|s11|s22|nf),' $$copy/build/esd/spec/values.csv)" -eq 40 || status=1; \

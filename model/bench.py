@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,12 +34,13 @@ TROUBLE = re.compile(r"error|abort|timestep too small|singular matrix|no such|un
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 GM_STEP = 1e-3
 TAU_CHARGE = 1e-12
-TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.15e-6, t_to=0.25e-6)
-COMPRESSION_WINDOW = (100e-9, 150e-9)
+TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.1e-6, t_to=0.2e-6)
+COMPRESSION_WINDOW = (30e-9, 60e-9)
 RAMP = 0.5e-9
 STEP_WINDOW_CYCLES = 5
 STEP_WINDOWS = np.arange(1.0e-9, 60e-9, 0.5e-9)
 ENVELOPE_TAUS = np.geomspace(0.2e-9, 200e-9, 300)
+RUNS_AT_ONCE = 2
 
 
 class BenchError(RuntimeError):
@@ -271,13 +273,18 @@ def tone_plot(runner, deck, netlists, name, level, output):
     return find_plot(read_raw(folder / output), ["time", "v(emf)", "v(out)"])
 
 
+def tone_plots(runner, deck, netlists, name, levels, output):
+    """tone_plot at each level, two single-thread runs at a time, in the order of levels."""
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        return list(pool.map(lambda level: tone_plot(runner, deck, netlists, name, level, output), levels))
+
+
 def compression_gains(runner, netlists, name):
     """Steady gains at each level, and the third-order term in short windows after the step."""
     deck = body("benches/model/compress.sp")
     if f"time/{RAMP * 1e9:g}n" not in deck:
         raise BenchError(f"{name}: the compression deck's ramp is not {RAMP * 1e9:g} ns")
-    plots = [tone_plot(runner, deck, netlists, name, level, "compress.raw")
-             for level in COMPRESSION_LEVELS_DBM]
+    plots = tone_plots(runner, deck, netlists, name, COMPRESSION_LEVELS_DBM, "compress.raw")
     steps = [float(np.max(np.diff(plot["time"]))) for plot in plots]
     if max(steps) > 2.0001e-12:
         raise BenchError(f"{name}: a time step of {max(steps):g} s exceeds 2 ps")
@@ -320,11 +327,8 @@ def wake_settle(runner, netlists, name):
 def two_tone_iip3(runner, netlists, name):
     """IIP3 at -35 dBm a tone and the third-order slope from there to 6 dB more."""
     deck = body("benches/model/twotone_level.sp")
-    results = []
-    for level in TWO_TONE_LEVELS_DBM:
-        plot = tone_plot(runner, deck, netlists, name, level, "twotone.raw")
-        results.append(two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], **TWO_TONE))
-    low, high = results
+    plots = tone_plots(runner, deck, netlists, name, TWO_TONE_LEVELS_DBM, "twotone.raw")
+    low, high = [two_tone(plot["time"], plot["v(emf)"], plot["v(out)"], **TWO_TONE) for plot in plots]
     slope = (high["pim3_dbm"] - low["pim3_dbm"]) / (high["pin_dbm"] - low["pin_dbm"])
     return low["iip3_dbm"], slope
 

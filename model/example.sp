@@ -4,6 +4,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include build/model/tt/lna_core_model.spice
 .include ip/coils.spice
 .include ip/lna_mode.spice
@@ -27,11 +28,15 @@ REN ENSRC EN 1k
 RBYP BYP 0 1k
 IBIAS BOARD IREF 100u
 
-* 50 ohm ports on 80 fF pads, which return to VSS
+* 50 ohm ports on 80 fF pads, which return to VSS, each with the kit's 2 kV ESD pair
 V1 IN 0 dc 0 ac 1 portnum 1 z0 50
 V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
 CPADI IN VSS 80f
 CPADO OUT VSS 80f
+XESDVDDI VCC IN VSS diodevdd_2kv
+XESDVSSI VCC IN VSS diodevss_2kv
+XESDVDDO VCC OUT VSS diodevdd_2kv
+XESDVSSO VCC OUT VSS diodevss_2kv
 
 XLNA IN OUT VCC VSS VSSO EN BYP IREF lna
 

@@ -94,7 +94,12 @@ def test_example_deck_uses_the_benches_fixture():
     assert includes == ["build/model/tt/lna_core_model.spice", "ip/coils.spice", "ip/lna_mode.spice",
                         "ip/lna_bypass.spice", "ip/lna.spice"]
     libraries = re.findall(r"^\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/(\S+) (\S+)$", deck, re.M)
-    assert libraries == [("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")]
+    assert libraries == [("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                         ("cornerDIO.lib", "dio_tt")]
+    rig_esd = sorted(re.findall(r"^XESD\S*\s+VCC PAD VSS (\S+)$", rig, re.M))
+    assert len(rig_esd) == 2
+    for pad_node in ("IN", "OUT"):
+        assert sorted(re.findall(rf"^XESD\S*\s+VCC {pad_node} VSS (\S+)$", deck, re.M)) == rig_esd
     ports = re.search(r"^\.subckt lna (.*)$", (ROOT / "ip/lna.spice").read_text(), re.M).group(1).split()
     instance = re.search(r"^XLNA (.*) lna$", deck, re.M).group(1).split()
     assert len(instance) == len(ports) and instance[ports.index("BYP")] == "BYP"

@@ -19,11 +19,13 @@ XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 * more by default, which at -40 dBm reads as 0.0006 dB of compression. A vntol of
 * 10 nV takes that error below 1e-6 of the tone; 0.1 nV stalled the model's wake.
 * Each level is a run of its own, because the model's transient stalled at its
-* first step after alterparam and reset.
+* first step after alterparam and reset. The gain at -20 dBm has settled to 0.0001
+* dB and 0.001 degree of its 100 to 150 ns figure by 30 ns, so the steady gain is
+* read from 30 to 60 ns, and the runs stop at 61 ns, past the last step window.
 .options method=gear reltol=1e-4 vntol=1e-8
 .control
 set num_threads=1
 save v(emf) v(out)
-tran 2p 150n 0 2p
+tran 2p 61n 0 2p
 write compress.raw v(emf) v(out)
 .endc
