@@ -61,7 +61,7 @@ CROSSINGS := slow_cold_fast_passives,fast_hot_low_supply,slow_mos_fast_hbt,fast_
 tank-return: layout
 	$(call record,tank_return.txt,tank at slow_hot with lreturn from the layout script and cextra 30 fF,benches/records.toml,tank --corner slow_hot --at lreturn=1f$(comma)$$(sed -n 's/^vsso_loop_ph = //p' build/layout/layout.log)p --at cextra=1f$(comma)30f)
 
-# the drawn core, written to build/layout (never committed)
+# the drawn cells, written to build/layout (never committed)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -69,6 +69,8 @@ layout:
 	mkdir -p build/layout
 	klayout -zz -r layout/lna_core.py > build/layout/layout.log 2>&1 || { cat build/layout/layout.log; exit 1; }
 	@cat build/layout/layout.log
+	klayout -zz -r layout/lna_mode.py > build/layout/lna_mode.log 2>&1 || { cat build/layout/lna_mode.log; exit 1; }
+	@cat build/layout/lna_mode.log
 
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png

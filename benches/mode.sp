@@ -36,6 +36,7 @@ meas tran t_thru_off when v(thru)=$&half fall=1
 meas tran t_amp_on2 when v(ampen)=$&half rise=2
 let byp_rise_gap_ns = 1e9*(t_thru_on - t_amp_off)
 let byp_fall_gap_ns = 1e9*(t_amp_on2 - t_thru_off)
+let break_before_make_ns = 0.5*(byp_rise_gap_ns + byp_fall_gap_ns - abs(byp_rise_gap_ns - byp_fall_gap_ns))
 
 * prompt edges on EN
 meas tran t_en_on when v(en)=$&half rise=1
@@ -81,7 +82,7 @@ let both = 0.5*(v(ampen) + v(thru) - abs(v(ampen) - v(thru)))
 meas tran both_max max both
 let overlap_mv = 1e3*both_max
 
-print byp_rise_gap_ns byp_fall_gap_ns
+print byp_rise_gap_ns byp_fall_gap_ns break_before_make_ns
 print en_ampen_rise_ns en_ampen_fall_ns en_thru_rise_ns en_thru_fall_ns
 print ampen_rise_ns ampen_fall_ns thru_rise_ns thru_fall_ns thrub_rise_ns thrub_fall_ns
 print idd_sleep_na idd_gain_na idd_bypass_na

@@ -36,8 +36,9 @@ XMTHRRN THRU_LOW THRU VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * 45 ns after AMPEN has fallen.
 XMAMPHP AMPEN_HOLD AMPEN_LOW VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1
 XMAMPHN AMPEN_TAIL AMPEN_LOW VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-* 52 kohm into 1 pF: the break before make, 30 to 60 ns over the corners
-XRAMPH AMPEN_HOLD AMPEN_TAIL VSS rppd w=1u l=201u
+* 52 kohm into 1 pF: the break before make, 30 to 60 ns over the corners. The
+* resistor is drawn in eight segments of 24.015 um with seven bends, 201 um in all.
+XRAMPH AMPEN_HOLD AMPEN_TAIL VSS rppd w=1u l=24.015u b=7
 XCAMPH AMPEN_HOLD VSS cap_cmim w=25.8u l=25.8u
 XMAMPCP AMPEN_CLEAR AMPEN_HOLD VCC VCC sg13_hv_pmos w=3u l=0.45u ng=1
 XMAMPCN AMPEN_CLEAR AMPEN_HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -45,7 +46,7 @@ XMAMPCN AMPEN_CLEAR AMPEN_HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * THRU hold
 XMTHRHP THRU_HOLD THRU_LOW VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1
 XMTHRHN THRU_TAIL THRU_LOW VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XRTHRH THRU_HOLD THRU_TAIL VSS rppd w=1u l=201u
+XRTHRH THRU_HOLD THRU_TAIL VSS rppd w=1u l=24.015u b=7
 XCTHRH THRU_HOLD VSS cap_cmim w=25.8u l=25.8u
 XMTHRCP THRU_CLEAR THRU_HOLD VCC VCC sg13_hv_pmos w=3u l=0.45u ng=1
 XMTHRCN THRU_CLEAR THRU_HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -85,34 +86,4 @@ XMTHRBN THRUB THRU_P VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMTHRTP THRU THRU_Q VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4
 XMTHRTN THRU THRU_Q VSS VSS sg13_hv_nmos w=14u l=0.45u ng=2
 
-* wire loads
-XWENP EN_P VSS cparasitic c=1f
-XWENN EN_N VSS cparasitic c=1f
-XWENB EN_B VSS cparasitic c=2f
-XWENS EN_S VSS cparasitic c=4f
-XWBYPP BYP_P VSS cparasitic c=1f
-XWBYPN BYP_N VSS cparasitic c=1f
-XWBYPB BYP_B VSS cparasitic c=3f
-XWBYPS BYP_S VSS cparasitic c=2f
-XWAMPL AMPEN_LOW VSS cparasitic c=3f
-XWAMPH AMPEN_HOLD VSS cparasitic c=2f
-XWAMPT AMPEN_TAIL VSS cparasitic c=2f
-XWAMPC AMPEN_CLEAR VSS cparasitic c=2f
-XWTHRL THRU_LOW VSS cparasitic c=3f
-XWTHRH THRU_HOLD VSS cparasitic c=2f
-XWTHRT THRU_TAIL VSS cparasitic c=2f
-XWTHRC THRU_CLEAR VSS cparasitic c=2f
-XWAMPN AMPEN_N VSS cparasitic c=2f
-XWAMPS1 AMPEN_S1 VSS cparasitic c=1f
-XWAMPS2 AMPEN_S2 VSS cparasitic c=1f
-XWAMPS3 AMPEN_S3 VSS cparasitic c=1f
-XWTHRN THRU_N VSS cparasitic c=2f
-XWTHRS1 THRU_S1 VSS cparasitic c=1f
-XWTHRS2 THRU_S2 VSS cparasitic c=1f
-XWTHRS3 THRU_S3 VSS cparasitic c=1f
-XWTHRP THRU_P VSS cparasitic c=4f
-XWTHRQ THRU_Q VSS cparasitic c=3f
-XWAMPEN AMPEN VSS cparasitic c=3f
-XWTHRU THRU VSS cparasitic c=5f
-XWTHRUB THRUB VSS cparasitic c=5f
 .ends lna_mode
