@@ -212,8 +212,8 @@ bonds: layout
 # lna_mode on its own with its loads at the five corners: 2 ns edges, then 10 us edges
 .PHONY: mode
 
-mode:
-	$(call record,mode.txt,lna_mode alone with its loads$(comma) 2 ns and 10 us edges on EN and BYP at the five corners,benches/records.toml,mode mode_slow --corner $(FIVE_CORNERS),on the schematic of lna_mode)
+mode: layout
+	$(call record,mode.txt,lna_mode alone with its loads$(comma) 2 ns and 10 us edges on EN and BYP at the five corners,benches/records.toml,mode mode_slow --corner $(FIVE_CORNERS),on the extracted lna_mode)
 
 # Recorded runs of the bypass gain step: 10 us edges on EN (slow = 0) and on BYP
 # (slow = 1) at the five corners; a tone of -30 to 0 dBm held 2 us in gain mode before
