@@ -79,10 +79,11 @@ XMTHRP1 THRU_P THRU_N VCC VCC sg13_hv_pmos w=8u l=0.45u ng=1
 XMTHRN1 THRU_P THRU_N VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMTHRP2 THRU_Q THRU_P VCC VCC sg13_hv_pmos w=12u l=0.45u ng=2
 XMTHRN2 THRU_Q THRU_P VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-* 60 um pmos: THRUB sees 2.9 kohm to its far caps and must step past 90 % at once
-XMTHRBP THRUB THRU_P VCC VCC sg13_hv_pmos w=60u l=0.45u ng=6
+* 120 um pmos: THRUB sees 1.4 kohm to its far caps and must step past 90 % at once,
+* since THRU's fall pulls it back by about 25 mV through the shunt arm's block
+XMTHRBP THRUB THRU_P VCC VCC sg13_hv_pmos w=120u l=0.45u ng=12
 XMTHRBN THRUB THRU_P VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
-* 40 um pmos: THRU sees 4 kohm to its far caps
+* 40 um pmos: THRU sees 1.7 kohm to its far caps
 XMTHRTP THRU THRU_Q VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4
 XMTHRTN THRU THRU_Q VSS VSS sg13_hv_nmos w=14u l=0.45u ng=2
 

@@ -72,7 +72,7 @@ DEVICES = {
     "XMTHRN1": ("n", 3.0, 1, "THRU_N", ("VSS", "THRU_P")),
     "XMTHRP2": ("p", 12.0, 2, "THRU_P", ("VCC", "THRU_Q", "VCC")),
     "XMTHRN2": ("n", 4.0, 1, "THRU_P", ("VSS", "THRU_Q")),
-    "XMTHRBP": ("p", 60.0, 6, "THRU_P", ("VCC", "THRUB") * 3 + ("VCC",)),
+    "XMTHRBP": ("p", 120.0, 12, "THRU_P", ("VCC", "THRUB") * 6 + ("VCC",)),
     "XMTHRBN": ("n", 20.0, 2, "THRU_P", ("VSS", "THRUB", "VSS")),
     "XMTHRTP": ("p", 40.0, 4, "THRU_Q", ("VCC", "THRU") * 2 + ("VCC",)),
     "XMTHRTN": ("n", 14.0, 2, "THRU_Q", ("VSS", "THRU", "VSS")),
