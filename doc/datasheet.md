@@ -106,17 +106,17 @@ With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), 
 | high | low | gain | on | open, shunt arm on, parting switch on | on | 4.51 mA at tt with the reference |
 | high | high | bypass | off, input detuned, tank parted from RFOUT | closed | must be off | 3.8 nA at fast_hot |
 
-EN and BYP are Schmitt inputs on VCC. lna_mode makes AMPEN, the core's own enable, as EN and not BYP, and THRU and THRUB, which drive the switches of the bypass, as EN and BYP. It orders them break before make: when BYP rises the amplifier is told to sleep first and the path closes 35 to 53 ns later, and when BYP falls the path opens first and the amplifier is told to wake 34 to 52 ns later. The board's reference must be on only while EN is high and BYP low. Left on in bypass it draws 100.1 to 100.4 uA through the sleeping core's S2 and does nothing else: Ic1 stays below 0.04 nA (`make reference-on`, doc/runs/reference_on.txt, extracted). A board that slows EN or BYP should keep the reference on until a ramp into sleep or bypass has ended and turn it on as the ramp back to gain mode begins, since the Schmitt inputs decide where in the ramp the mode changes.
+EN and BYP are Schmitt inputs on VCC. lna_mode makes AMPEN, the core's own enable, as EN and not BYP, and THRU and THRUB, which drive the switches of the bypass, as EN and BYP. It orders them break before make: when BYP rises the amplifier is told to sleep first and the path closes 37 to 57 ns later, and when BYP falls the path opens first and the amplifier is told to wake 36 to 56 ns later. The board's reference must be on only while EN is high and BYP low. Left on in bypass it draws 100.1 to 100.4 uA through the sleeping core's S2 and does nothing else: Ic1 stays below 0.04 nA (`make reference-on`, doc/runs/reference_on.txt, extracted). A board that slows EN or BYP should keep the reference on until a ramp into sleep or bypass has ended and turn it on as the ramp back to gain mode begins, since the Schmitt inputs decide where in the ramp the mode changes.
 
 | Mode timing | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| BYP rising: AMPEN low to THRU high | 43.3 | 52.9 | 51.8 | 35.8 | 34.9 | ns |
-| BYP falling: THRU low to AMPEN high | 42.2 | 51.6 | 50.3 | 34.9 | 33.8 | ns |
-| EN rising to AMPEN, EN falling to AMPEN | 1.6, 1.8 | 1.8, 2.1 | 2.1, 2.3 | 1.3, 1.5 | 1.5, 1.7 | ns |
-| Schmitt thresholds, rising and falling (BYP) | 1.20, 0.62 | 1.17, 0.55 | 1.15, 0.60 | 1.24, 0.64 | 1.23, 0.68 | V |
-| lna_mode's own supply current, asleep, gain, bypass | | | | | 1.08, 1.54, 1.78 | nA |
+| BYP rising: AMPEN low to THRU high | 46.5 | 57.3 | 56.3 | 38.2 | 37.5 | ns |
+| BYP falling: THRU low to AMPEN high | 45.4 | 56.0 | 54.8 | 37.3 | 36.4 | ns |
+| EN rising to AMPEN, EN falling to AMPEN | 2.3, 2.7 | 2.6, 3.2 | 3.2, 3.7 | 1.8, 2.1 | 2.2, 2.5 | ns |
+| Schmitt thresholds, rising and falling (BYP) | 1.20, 0.62 | 1.18, 0.54 | 1.16, 0.60 | 1.24, 0.64 | 1.23, 0.67 | V |
+| lna_mode's own supply current, asleep, gain, bypass | | | | | 1.07, 2.12, 4.04 | nA |
 
-These come from `make mode` (doc/runs/mode.txt), lna_mode's schematic alone with the loads of its outputs, 2 ns edges and then 10 us edges on EN and BYP. With the 10 us edges each output makes its four transitions and no more.
+These come from `make mode` (doc/runs/mode.txt), the extracted lna_mode alone with the devices that its outputs drive in lna as loads, 2 ns edges and then 10 us edges on EN and BYP. With the 10 us edges each output makes its four transitions and no more.
 
 The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted core, lna_mode and lna_bypass schematics):
 
