@@ -80,7 +80,7 @@ kit-rules: layout
 clean:
 	rm -rf build
 
-# Trial sg13_hv switches of 200 and 600 um with 1 and 2 um fingers, drawn by
+# Trial sg13_hv switches of 200 and 600 um with 1, 2 and 5 um fingers, drawn by
 # layout/switch_trials.py, extracted, and compared at 5.8 GHz with the schematic's
 # single device at tt and slow_hot. signoff sim prints the first figures of a run,
 # so the record adds each corner's whole list and the extracted wiring capacitance.
@@ -92,7 +92,7 @@ switch-trials:
 	status=0; \
 	klayout -zz -r layout/switch_trials.py >> doc/runs/switch_trials.txt 2>&1 || status=1; \
 	signoff extract benches/switch_trials.toml --out build/switch-trials/extract >> doc/runs/switch_trials.txt 2>&1 || status=1; \
-	for cell in trial_200u_1u trial_200u_2u trial_600u_1u trial_600u_2u; do \
+	for cell in trial_200u_1u trial_200u_2u trial_200u_5u trial_600u_1u trial_600u_2u trial_600u_5u; do \
 		echo "# $$cell: $$(grep -c sg13_hv_nmos build/extracted/$$cell.spice) devices, wiring capacitance" >> doc/runs/switch_trials.txt; \
 		grep '^Cw' build/extracted/$$cell.spice >> doc/runs/switch_trials.txt 2>&1 || status=1; \
 	done; \

@@ -9,13 +9,7 @@ XMODE EN BYP AMPEN THRU THRUB VCC VSS lna_mode
 
 * The core's output reaches RFOUT through the parting switch in lna_bypass
 XCORE RFIN AMPOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO AMPEN IREF lna_core
-XBYPASS RFIN RFOUT AMPOUT THRU THRUB VSS VSSO lna_bypass
-
-* Detune switch across Q1's base and emitter, on while the amplifier sleeps
-* 150 um: 24 ohm at ss 85 C stops the sleeping input's series resonance,
-* 31 fF off, taken out of Cex
-XSDET BASE GDET EMIT VSS sg13_hv_nmos w=150u l=0.45u ng=150
-XRGDET THRU GDET VSS rppd w=0.5u l=39u
+XBYPASS RFIN RFOUT AMPOUT BASE EMIT THRU THRUB VSS VSSO lna_bypass
 
 * L1 is retuned for the parting switch's on-resistance and block
 XLB LBIN BASE lna_coil l=1.732n q=10 rdc=2.5

@@ -1,41 +1,39 @@
-* Bypass through path and output parting switch
+* Bypass through path, output parting switch and input detune switch
 
-.subckt lna_bypass RFIN RFOUT AMPOUT THRU THRUB VSS VSSO
+.subckt lna_bypass RFIN RFOUT AMPOUT BASE EMIT THRU THRUB VSS VSSO
 
 * as and ad are left at zero, so the sg13_hv model computes the junction areas.
-* Every switch has 2 um fingers. Extracted finger by finger, each finger's bulk
-* network ends at VSS, so the junctions load every terminal to VSS, and 2 um
-* fingers load it about 14 % less than 1 um ones, with less off capacitance and
-* half the devices (doc/notes/switch-extraction.md).
+* Every switch uses fingers of 1 or 2 um. The kit's bulk resistance grows as the
+* finger narrows, and with 8 um fingers it sits where the junctions' loss peaks at
+* 5.8 GHz (0.24 dB more NF at slow_hot for the same widths).
 
-* DC blocks. XCOUT and XCAMP have RFOUT on the top plate, so that the bottom
-* plates' capacitance to the substrate sits on the switch nodes.
+* DC blocks
 * 44 um, 2.9 pF: the path settles within about 150 ns of BYP at slow_hot
 XCIN RFIN NIN cap_cmim w=44u l=44u
-XCOUT RFOUT NOUT cap_cmim w=44u l=44u
+XCOUT NOUT RFOUT cap_cmim w=44u l=44u
 XCSH NMID NSH cap_cmim w=44u l=44u
 
 * Series arms, gates from THRU
 * 200 um: 0.06 dB of NF at tt in gain mode, sized for NF
-XSIN NIN GIN NMID VSS sg13_hv_nmos w=200u l=0.45u ng=100
+XSIN NIN GIN NMID VSS sg13_hv_nmos w=200u l=0.45u ng=200
 * 400 um: 9 ohm at ss 85 C, sized for loss
-XSOUT NMID GOUT NOUT VSS sg13_hv_nmos w=400u l=0.45u ng=200
+XSOUT NMID GOUT NOUT VSS sg13_hv_nmos w=400u l=0.45u ng=400
 * 20 kohm: the gates follow the RF
-XRGIN THRU GIN VSS rppd w=0.5u l=9.2u b=3
-XRGOUT THRU GOUT VSS rppd w=0.5u l=9.2u b=3
+XRGIN THRU GIN VSS rppd w=0.5u l=39u
+XRGOUT THRU GOUT VSS rppd w=0.5u l=39u
 
 * Channel bias from THRUB, at VCC while the path is open
 * 10 kohm at RFIN costs 0.03 dB of NF. The others are 4 kohm, because CSH
 * swings by twice VCC through RMID and RSH when the path closes, and gain
 * mode either shorts their noise or holds it behind an open arm.
-XRIN THRUB NIN VSS rppd w=0.5u l=9.39u b=1
+XRIN THRUB NIN VSS rppd w=0.5u l=19.5u
 XRMID THRUB NMID VSS rppd w=0.5u l=7.8u
 XROUT THRUB NOUT VSS rppd w=0.5u l=7.8u
 
 * Shunt arm, on in gain mode
 * 80 um: 35 ohm at tt holds the isolation across the open path
-XSSH NSH GSH VSSO VSS sg13_hv_nmos w=80u l=0.45u ng=40
-XRGSH THRUB GSH VSS rppd w=0.5u l=9.2u b=3
+XSSH NSH GSH VSSO VSS sg13_hv_nmos w=80u l=0.45u ng=80
+XRGSH THRUB GSH VSS rppd w=0.5u l=39u
 XRSH THRU NSH VSS rppd w=0.5u l=7.8u
 
 * Output parting switch, on in gain mode
@@ -43,9 +41,27 @@ XRSH THRU NSH VSS rppd w=0.5u l=7.8u
 * mode's 50 ohm output match and would take almost half the bypassed power.
 * 600 um: 6 ohm at ss 85 C, about 0.8 dB of gain-mode S21 at slow_hot
 XSAMP AMPOUT GAMP NAMP VSS sg13_hv_nmos w=600u l=0.45u ng=300
-XRGAMP THRUB GAMP VSS rppd w=0.5u l=9.2u b=3
-XRAMP THRU AMPOUT VSS rppd w=0.5u l=9.39u b=1
-XRNAMP THRU NAMP VSS rppd w=0.5u l=9.39u b=1
+XRGAMP THRUB GAMP VSS rppd w=0.5u l=39u
+XRAMP THRU AMPOUT VSS rppd w=0.5u l=19.5u
+XRNAMP THRU NAMP VSS rppd w=0.5u l=19.5u
 * 60 um, 5.4 pF: in series with Cbout, -j5 ohm in the gain path
-XCAMP RFOUT NAMP cap_cmim w=60u l=60u
+XCAMP NAMP RFOUT cap_cmim w=60u l=60u
+
+* Detune switch across Q1's base and emitter, on while the amplifier sleeps
+* 150 um: 24 ohm at ss 85 C stops the sleeping input's series resonance,
+* 31 fF off, taken out of Cex
+XSDET BASE GDET EMIT VSS sg13_hv_nmos w=150u l=0.45u ng=150
+XRGDET THRU GDET VSS rppd w=0.5u l=39u
+
+* Wire loads
+XWIN RFIN VSS cparasitic c=10f
+XWOUT RFOUT VSS cparasitic c=10f
+XWAMP AMPOUT VSS cparasitic c=10f
+XWNIN NIN VSS cparasitic c=5f
+XWNMID NMID VSS cparasitic c=10f
+XWNOUT NOUT VSS cparasitic c=5f
+XWNSH NSH VSS cparasitic c=5f
+XWNAMP NAMP VSS cparasitic c=5f
+XWBASE BASE VSS cparasitic c=5f
+XWEMIT EMIT VSS cparasitic c=5f
 .ends lna_bypass

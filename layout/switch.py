@@ -135,10 +135,10 @@ class Switch:
     """An sg13_hv_nmos switch of the given width as rows of PCells, l = 0.45 um.
 
     Rows run along x in pairs that face each other across a shared drain bus, with
-    a source bus between pairs. Sources leave on a strap on the left, drains on one
-    on the right, Metal2 up to source_top and drain_top. Buses reach bus_top. The
-    gate bars join a Metal1 gate line left of the rows, which leaves below the
-    bottom source bus on Metal2.
+    a source bus between pairs. A ptap1 ring on VSS encloses the rows and the Metal1
+    gate line on their left, which joins the gate bars and leaves below the ring on
+    Metal2. Outside the ring, sources leave on a strap on the left and drains on
+    one on the right, Metal2 up to source_top and drain_top. Buses reach bus_top.
     """
 
     def __init__(self, sheet, width, finger, rows, x, y, bus=1.2, strap=3.0, bus_top=M3,
@@ -151,10 +151,10 @@ class Switch:
         self.sheet, self.bus, self.bus_top = sheet, bus, bus_top
         self.source_top, self.drain_top = source_top, drain_top
         length = per_row * FINGER_PITCH + ROW_EXTRA
-        self.length = length
+        self.x, self.length = x, length
         self.gate_x = (x - 1.3, x - 0.8)
-        self.source_x = (self.gate_x[0] - 0.6 - strap, self.gate_x[0] - 0.6)
-        self.drain_x = (x + length + 0.6, x + length + 0.6 + strap)
+        self.source_x = (x - 3.5 - strap, x - 3.5)
+        self.drain_x = (x + length + 2.2, x + length + 2.2 + strap)
         params = {"w": finger * per_row, "l": 0.45, "ng": per_row}
 
         # Rows from the bottom: source bus, row facing up, drain bus, row facing down
@@ -176,7 +176,7 @@ class Switch:
         self.bottom, self.top = y, level + bus
 
         # Buses: sources from Metal1 under the rows, drains from Metal2, each carried
-        # on over its strap, whose own cuts join them
+        # on over the ring to its strap, whose own cuts join them
         for low, high in self.sources:
             sheet.stack(x, low, x + length, high, M1, bus_top)
             for level in range(M2, bus_top + 1):
@@ -188,14 +188,16 @@ class Switch:
         sheet.stack(self.source_x[0], self.bottom, self.source_x[1], self.top, M2, source_top)
         sheet.stack(self.drain_x[0], self.bottom, self.drain_x[1], self.top, M2, drain_top)
 
-        # Gate line, leaving on Metal2 below the bottom source bus
+        # Gate line, leaving through the ring on Metal2
         for bar in gate_bars:
             sheet.metal(M1, self.gate_x[0], bar.bottom, bar.left, bar.top)
-        self.gate_pad = (self.gate_x[0] - 0.1, self.bottom - 1.6, self.gate_x[1] + 0.1, self.bottom - 0.8)
-        sheet.metal(M1, self.gate_x[0], self.gate_pad[1], self.gate_x[1], max(bar.top for bar in gate_bars))
-        sheet.stack(*self.gate_pad, M1, M2)
+        self.gate_pad = db.DBox(self.gate_x[0] - 0.1, self.bottom - 1.6, self.gate_x[1] + 0.1, self.bottom - 0.8)
+        sheet.metal(M1, self.gate_x[0], self.gate_pad.bottom, self.gate_x[1], max(bar.top for bar in gate_bars))
+        sheet.stack(self.gate_pad.left, self.gate_pad.bottom, self.gate_pad.right, self.gate_pad.top, M1, M2)
 
         sheet.rect(THICK_OXIDE, x - 0.27, self.bottom, x + length + 0.27, self.top)
+        self.ring = db.DBox(x - 2.9, self.bottom - 3.2, x + length + 1.6, self.top + 1.6)
+        tie_ring(sheet, self.ring.left, self.ring.bottom, self.ring.right, self.ring.top)
         self.left, self.right = self.source_x[0], self.drain_x[1]
 
     def _row(self, device, activ, finger, source_bus, drain_bus, up):
