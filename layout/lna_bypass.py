@@ -5,9 +5,10 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from switch import FINGER_PITCH, M4, M5, ROW_EXTRA, TM1, TM2, Sheet, Switch, mim, rppd  # noqa: E402
+from switch import FINGER_PITCH, M1, M2, M3, M4, M5, ROW_EXTRA, TM1, TM2, Sheet, Switch, mim, rppd  # noqa: E402
 
-# Device sizes, as in ip/lna_bypass.spice
+# Device sizes, as in ip/lna_bypass.spice but with 5 um fingers. The detune switch
+# is not drawn here, since it moves into lna_amp.
 FINGER = 5.0
 SIN_W, SIN_ROWS = 200.0, 2             # XSIN
 SOUT_W, SOUT_ROWS = 400.0, 4           # XSOUT
@@ -49,10 +50,12 @@ PIN = 5.0          # pin width at the cell's edge
 STRAP = 6.0        # switch source and drain straps
 
 
-def top_plate(device, net=None):
-    """TopMetal2 over a MIM's TopMetal1 plate, joined by TopVia2."""
+def top_plate(device):
+    """TopMetal2 over the left of a MIM's TopMetal1 plate, joined by TopVia2.
+
+    It stops at 28 um wide, below the 30 um at which TopMetal2 needs slits (Slt.c)."""
     plate = device.plate
-    inner = (plate.left + 1.0, plate.bottom + 1.0, plate.right - 1.0, plate.top - 1.0)
+    inner = (plate.left + 1.0, plate.bottom + 1.0, min(plate.right - 1.0, plate.left + 29.0), plate.top - 1.0)
     sheet.metal(TM2, *inner)
     sheet.cuts(TM1, *inner)
     return db.DBox(*inner)
@@ -104,13 +107,6 @@ csh_top = csh.plate
 sheet.metal(TM1, csh_top.left + 2.0, csh_top.top - 2.0, csh_top.left + 8.0, mid_y[1])
 sheet.cuts(M5, csh_top.left + 2.0, mid_y[0], csh_top.left + 8.0, mid_y[1])
 
-# RFOUT: COUT's bottom plate to the right edge
-right_edge = cout.bottom.right + 4.0 + PIN
-rfout_y = (cout.bottom.bottom + 2.0, cout.bottom.bottom + 12.0)
-sheet.metal(M5, cout.bottom.right - 2.0, rfout_y[0], right_edge, rfout_y[1])
-riser(right_edge - PIN, rfout_y[0], right_edge, rfout_y[1])
-sheet.pin("RFOUT", TM2, right_edge - PIN, rfout_y[0], right_edge, rfout_y[1])
-
 # Parting switch and its block above the output side. AMPOUT enters at the top
 # edge, NAMP is CAMP's top plate, and CAMP's bottom plate joins COUT's on Metal5.
 # SAMP's top is level with CAMP's, so that AMPOUT's lead to the top edge stays short.
@@ -129,14 +125,120 @@ riser(samp.source_x[0], samp.bottom, samp.source_x[1], samp.top)
 sheet.metal(TM2, samp.source_x[0], samp.top - 8.0, samp.source_x[1], top_edge)
 sheet.pin("AMPOUT", TM2, samp.source_x[0], top_edge - PIN, samp.source_x[1], top_edge)
 
-# Gate and channel-bias resistors in a column left of the shunt arm, heads to be
-# joined to THRU and THRUB buses along the bottom edge
-res_x = cin.bottom.left
-resistors = {}
-for index, (name, length) in enumerate([("RGIN", GATE_L), ("RGOUT", GATE_L), ("RGSH", GATE_L), ("RGAMP", GATE_L),
-                                        ("RIN", FEED_L), ("RAMP", FEED_L), ("RNAMP", FEED_L),
-                                        ("RMID", SHORT_L), ("ROUT", SHORT_L), ("RSH", SHORT_L)]):
-    resistors[name] = rppd(sheet, RES_W, length, left=res_x + index * 3.0, bottom=12.0)
+# RFOUT: COUT's bottom plate to the right edge
+right_edge = max(cout.bottom.right, camp.bottom.right) + 4.0 + PIN
+rfout_y = (cout.bottom.bottom + 2.0, cout.bottom.bottom + 12.0)
+sheet.metal(M5, cout.bottom.right - 2.0, rfout_y[0], right_edge, rfout_y[1])
+riser(right_edge - PIN, rfout_y[0], right_edge, rfout_y[1])
+sheet.pin("RFOUT", TM2, right_edge - PIN, rfout_y[0], right_edge, rfout_y[1])
+
+# THRU on Metal3 and THRUB on Metal4: rails along the bottom edge, and a trunk up
+# beside the VSSO strap to the parting switch
+THRU_Y, THRUB_Y = (1.0, 2.0), (3.5, 4.5)
+trunk_x = {"THRU": (vsso_x[1] + 1.2, vsso_x[1] + 2.2), "THRUB": (vsso_x[1] + 3.2, vsso_x[1] + 4.2)}
+rail_end = sout.drain_x[1] + 2.0
+sheet.metal(M3, 0.0, THRU_Y[0], rail_end, THRU_Y[1])
+sheet.metal(M4, 0.0, THRUB_Y[0], rail_end, THRUB_Y[1])
+sheet.pin("THRU", M3, 0.0, THRU_Y[0], PIN, THRU_Y[1])
+sheet.pin("THRUB", M4, 0.0, THRUB_Y[0], PIN, THRUB_Y[1])
+LEVEL = {"THRU": M3, "THRUB": M4}
+
+
+def head_pad(head, below):
+    """A 0.8 um Metal1 landing just off a resistor head, for its via stack."""
+    middle = (head.left + head.right) / 2
+    if below:
+        pad = db.DBox(middle - 0.4, head.bottom - 1.0, middle + 0.4, head.bottom - 0.2)
+        sheet.metal(M1, head.left, pad.top, head.right, head.bottom + 0.1)
+    else:
+        pad = db.DBox(middle - 0.4, head.top + 0.2, middle + 0.4, head.top + 1.0)
+        sheet.metal(M1, head.left, head.top - 0.1, head.right, pad.bottom)
+    sheet.metal(M1, pad.left, pad.bottom, pad.right, pad.top)
+    return pad
+
+
+def down_to_rail(pad, net):
+    """The pad's stack to the rail's metal, and straight down to the rail."""
+    level = LEVEL[net]
+    sheet.stack(pad.left, pad.bottom, pad.right, pad.top, M1, level)
+    rail = THRU_Y if net == "THRU" else THRUB_Y
+    sheet.metal(level, pad.left, rail[0], pad.right, pad.top)
+
+
+def across_to_trunk(pad, net):
+    level = LEVEL[net]
+    sheet.stack(pad.left, pad.bottom, pad.right, pad.top, M1, level)
+    sheet.metal(level, trunk_x[net][0], pad.bottom, pad.right, pad.top)
+    return pad.top
+
+
+def up_to(pad, top):
+    """The pad on Metal2, straight up to a gate pad or a strap's lower end."""
+    sheet.stack(pad.left, pad.bottom, pad.right, pad.top, M1, M2)
+    sheet.metal(M2, pad.left, pad.bottom, pad.right, top)
+
+
+def resistor(length, **place):
+    device = rppd(sheet, RES_W, length, **place)
+    low, high = sorted(device.ends, key=lambda box: box.bottom)
+    return device, low, high
+
+
+# Each resistor sits under the node it feeds, its far head on a rail or the trunk.
+# Gates are entered from below, since the gate line leaves its ring on Metal2 there.
+
+# Shunt arm: RSH feeds NSH from THRU, RGSH feeds GSH from THRUB
+_, low, high = resistor(SHORT_L, left=ssh.source_x[0] - 10.0, bottom=8.0)
+down_to_rail(head_pad(low, below=True), "THRU")
+pad = head_pad(high, below=False)
+sheet.stack(pad.left, pad.bottom, pad.right, pad.top, M1, M2)
+sheet.metal(M2, pad.left, pad.bottom, ssh.source_x[0] + 1.0, pad.top)
+
+_, low, high = resistor(GATE_L, left=ssh.source_x[0] - 6.0, bottom=8.0)
+down_to_rail(head_pad(high, below=False), "THRUB")
+pad = head_pad(low, below=True)
+gate = ssh.gate_pad
+sheet.stack(pad.left, pad.bottom, pad.right, pad.top, M1, M2)
+sheet.metal(M2, pad.left, 5.6, pad.right, pad.top)
+sheet.metal(M2, pad.left, 5.6, gate.right, 6.2)
+sheet.metal(M2, gate.left, 5.6, gate.right, gate.bottom + 0.1)
+
+# RFIN arm: RGIN feeds GIN from THRU, RIN feeds NIN and RMID feeds NMID from THRUB
+_, low, high = resistor(GATE_L, left=sin.gate_pad.left - 0.2, top_side=sin.ring.bottom - 2.0)
+down_to_rail(head_pad(low, below=True), "THRU")
+up_to(head_pad(high, below=False), sin.gate_pad.bottom + 0.1)
+
+for length, strap in ((FEED_L, sin.source_x), (SHORT_L, sin.drain_x)):
+    _, low, high = resistor(length, left=strap[0] + 1.8, top_side=sin.bottom - 4.0)
+    down_to_rail(head_pad(low, below=True), "THRUB")
+    up_to(head_pad(high, below=False), sin.bottom + 0.4)
+
+# RFOUT arm: RGOUT feeds GOUT from THRU, ROUT feeds NOUT from THRUB
+_, low, high = resistor(GATE_L, left=sout.gate_pad.left - 0.2, top_side=sout.ring.bottom - 1.6)
+down_to_rail(head_pad(low, below=True), "THRU")
+up_to(head_pad(high, below=False), sout.gate_pad.bottom + 0.1)
+
+_, low, high = resistor(SHORT_L, left=sout.drain_x[0] + 2.0, top_side=sout.bottom - 1.0)
+down_to_rail(head_pad(low, below=True), "THRUB")
+up_to(head_pad(high, below=False), sout.bottom + 0.4)
+
+# Parting switch: RGAMP feeds GAMP from THRUB, RAMP feeds AMPOUT and RNAMP feeds
+# NAMP from THRU, all three from the trunk
+_, low, high = resistor(GATE_L, left=samp.gate_pad.left - 0.2, top_side=samp.ring.bottom - 1.6)
+thrub_top = across_to_trunk(head_pad(low, below=True), "THRUB")
+up_to(head_pad(high, below=False), samp.gate_pad.bottom + 0.1)
+
+for strap in (samp.source_x, samp.drain_x):
+    _, low, high = resistor(FEED_L, left=strap[0] + 2.0, top_side=samp.bottom - 1.0)
+    thru_top = across_to_trunk(head_pad(low, below=True), "THRU")
+    up_to(head_pad(high, below=False), samp.bottom + 0.4)
+
+sheet.metal(M3, trunk_x["THRU"][0], THRU_Y[0], trunk_x["THRU"][1], thru_top)
+sheet.metal(M4, trunk_x["THRUB"][0], THRUB_Y[0], trunk_x["THRUB"][1], thrub_top)
+
+# VSS is the switches' tie rings, which the substrate joins
+ring = ssh.ring
+sheet.pin("VSS", M1, ring.left + 3.0, ring.bottom + 0.1, ring.left + 5.0, ring.bottom + 0.9)
 
 for name, switch in (("SIN", sin), ("SOUT", sout), ("SSH", ssh), ("SAMP", samp)):
     middle = (switch.bottom + switch.top) / 2

@@ -117,11 +117,15 @@ def rppd(sheet, width, length, bends=0, **place):
 
 
 def tie_ring(sheet, left, bottom, right, top, width=1.0):
-    """A ptap1 ring inside the box: full bars along the bottom and top, the sides between them."""
+    """A ptap1 ring inside the box: full bars along the bottom and top, the sides between them.
+
+    The side bars stop 0.5 um short of the others, because abutting bars put their
+    contact arrays closer than Cnt.b allows. Metal1 runs on across the gaps."""
+    gap = 0.5
     bars = [sheet.device("ptap1", {"w": right - left, "l": width}, left=left, bottom=bottom),
             sheet.device("ptap1", {"w": right - left, "l": width}, left=left, top_side=top)]
-    height = top - bottom - 2 * width
-    bars += [sheet.device("ptap1", {"w": width, "l": height}, left=x, bottom=bottom + width)
+    height = top - bottom - 2 * width - 2 * gap
+    bars += [sheet.device("ptap1", {"w": width, "l": height}, left=x, bottom=bottom + width + gap)
              for x in (left, right - width)]
     metals = [bar.boxes(METAL[M1])[0] for bar in bars]
     sheet.metal(M1, left + 0.2, bottom + 0.1, right - 0.2, bottom + width - 0.1)
