@@ -62,14 +62,18 @@ With 2 um fingers the operating point failed at fast_hot in gain mode: gmin step
 
 The same copy, at tt, one run at a time with `-j 1`, timed with `/usr/bin/time -v` around `signoff sim CONFIG BENCH --corner tt -D variant=VARIANT --samples 0 -j 1` (CONFIG is signoff/lna.toml for byp_edges and benches/records.toml for twotone). The time includes signoff's netlisting and the core's extraction, a few seconds. The machine was shared with other simulations (a load average near 9 on 8 cores), so the times are indicative and their ratios mean more than their values.
 
-| Bench | sg13_hv devices simulated | Schematic switches | Extracted, 5 um | Extracted, 1 um |
-|---|---|---|---|---|
-| byp_edges (3 us, no tone) | 115 / 367 / 1391 | 17 s | 37 s | TIME_EDGES_1 |
-| twotone (two levels of 0.25 us at 2 ps) | 115 / 367 / 1391 | 10 min 42 s | TIME_TWO_5 | TIME_TWO_1 |
+| Bench | Schematic switches | Extracted, 5 um | Extracted, 1 um |
+|---|---|---|---|
+| sg13_hv devices simulated | 115 | 367 | 1391 |
+| byp_edges (3 us, no tone) | 17 s | 37 s | 2 min 19 s |
+| twotone, low level (0.25 us at 2 ps) | 5 min 20 s | 17 min 0 s (15 min 8 s in an earlier run) | TWO_LOW_1 |
+| twotone, both levels | 10 min 42 s | 33 min 3 s | TWO_BOTH_1 |
 
-The figures of the timed runs agree with the schematic's: byp_edges reads Ic1 settled in 90.1 ns and VCAS in 72.2 ns after BYP falls, and Vce2 at most 1.27 V, with both; twotone reads IIP3 TWOTONE_FIGURES.
+The two-tone run with 5 um fingers was stopped by signoff at its 30-minute limit a run in the first attempt, during the second level. The time above is from a second run through a configuration of the copy that includes benches/records.toml and sets `patience = 3`. The 1 um run used the 30-minute limit.
 
-TIME_CONCLUSION
+byp_edges reads the same with every variant: Ic1 settled 90.1 ns and VCAS 72.2 ns after BYP falls, and Vce2 at most 1.27 V. The two-tone run with 5 um fingers reads a gain of 13.70 dB and IIP3 of 3.69 dBm (slope 3.02), against 14.45 dB and 2.81 dBm (slope 2.94) with the schematic's switches, because the output match is detuned as in the S-parameters above.
+
+With 5 um fingers the transients run 2.2 to 3.1 times longer than with the schematic's single devices, and the transistors' two-tone bench alone passes signoff's 30-minute limit a run at tt. The model bench runs the same two-tone levels and three compression transients at a 2 ps step, so it would slow by about as much and pass the limit by far (estimate). So before lna_bypass is listed in the sign-off, the transient decks must spend fewer steps, or the switches hold fewer devices. The trial figures improved from 1 to 5 um fingers on every count, so wider fingers are the next trial. 1 um fingers are out of the question for run time alone.
 
 ## Drawing lna_bypass
 
