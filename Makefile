@@ -61,7 +61,7 @@ CROSSINGS := slow_cold_fast_passives,fast_hot_low_supply,slow_mos_fast_hbt,fast_
 tank-return: layout
 	$(call record,tank_return.txt,tank at slow_hot with lreturn from the layout script and cextra 30 fF,benches/records.toml,tank --corner slow_hot --at lreturn=1f$(comma)$$(sed -n 's/^vsso_loop_ph = //p' build/layout/layout.log)p --at cextra=1f$(comma)30f)
 
-# the drawn core, written to build/layout (never committed)
+# the drawn cells, written to build/layout (never committed)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -69,6 +69,8 @@ layout:
 	mkdir -p build/layout
 	klayout -zz -r layout/lna_core.py > build/layout/layout.log 2>&1 || { cat build/layout/layout.log; exit 1; }
 	@cat build/layout/layout.log
+	klayout -zz -r layout/lna_mode.py > build/layout/lna_mode.log 2>&1 || { cat build/layout/lna_mode.log; exit 1; }
+	@cat build/layout/lna_mode.log
 
 layout-png: layout
 	$(PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
@@ -234,8 +236,8 @@ bonds: layout
 # lna_mode on its own with its loads at the five corners: 2 ns edges, then 10 us edges
 .PHONY: mode
 
-mode:
-	$(call record,mode.txt,lna_mode alone with its loads$(comma) 2 ns and 10 us edges on EN and BYP at the five corners,benches/records.toml,mode mode_slow --corner $(FIVE_CORNERS),on the schematic of lna_mode)
+mode: layout
+	$(call record,mode.txt,lna_mode alone with its loads$(comma) 2 ns and 10 us edges on EN and BYP at the five corners,benches/records.toml,mode mode_slow --corner $(FIVE_CORNERS),on the extracted lna_mode)
 
 # Recorded runs of the bypass gain step: 10 us edges on EN (slow = 0) and on BYP
 # (slow = 1) at the five corners; a tone of -30 to 0 dBm held 2 us in gain mode before
@@ -309,12 +311,12 @@ esd: layout
 		name=$${variant%%=*}; edit=$${variant#*=}; copy=build/esd/$$name; \
 		rm -rf $$copy; mkdir -p $$copy/build; cp -r ip benches signoff meas model $$copy/; cp -r build/layout $$copy/build/; \
 		sed -i "$$edit" $$copy/benches/rig.spice || status=1; \
-		(cd $$copy && signoff sim signoff/lna.toml sparam noise --corner $(FIVE_CORNERS) --at byp=0,1 --samples 0 -j 2 \
+		(cd $$copy && signoff sim signoff/lna.toml sparam noise --corner $(FIVE_CORNERS) --at byp=0,1 --samples 0 -j 1 \
 			--out build/esd > ../$$name.log 2>&1) & \
 	done; wait; \
 	for variant in $(ESD_VARIANTS); do \
 		name=$${variant%%=*}; edit=$${variant#*=}; copy=build/esd/$$name; \
-		echo "# $$name: sed '$$edit' benches/rig.spice" >> doc/runs/esd.txt; \
+		printf '%s\n' "# $$name: sed '$$edit' benches/rig.spice" >> doc/runs/esd.txt; \
 		grep -E '^XESDV' $$copy/benches/rig.spice >> doc/runs/esd.txt; \
 		grep -E '^(s21|s11|s22|nf),' $$copy/build/esd/spec/values.csv >> doc/runs/esd.txt || status=1; \
 		test "$$(grep -cE '^(s21|s11|s22|nf),' $$copy/build/esd/spec/values.csv)" -eq 40 || status=1; \
