@@ -73,7 +73,7 @@ The two-tone run with 5 um fingers was stopped by signoff at its 30-minute limit
 
 byp_edges reads the same with every variant: Ic1 settled 90.1 ns and VCAS 72.2 ns after BYP falls, and Vce2 at most 1.27 V. The two-tone run with 5 um fingers reads a gain of 13.70 dB and IIP3 of 3.69 dBm (slope 3.02), against 14.45 dB and 2.81 dBm (slope 2.94) with the schematic's switches, because the output match is detuned as in the S-parameters above.
 
-With 5 um fingers the transients run 2.2 to 3.1 times longer than with the schematic's single devices, and the transistors' two-tone bench alone passes signoff's 30-minute limit a run at tt. The model bench runs the same two-tone levels and three compression transients at a 2 ps step, so it would slow by about as much and pass the limit by far (estimate). So before lna_bypass is listed in the sign-off, the transient decks must spend fewer steps, or the switches hold fewer devices. The trial figures improved from 1 to 5 um fingers on every count, so wider fingers are the next trial. 1 um fingers are out of the question for run time alone.
+With 5 um fingers the transients run 2.2 to 3.1 times longer than with the schematic's single devices, and the transistors' two-tone bench alone passes signoff's 30-minute limit a run at tt. The model bench runs the transistors' two-tone levels and compression transients on the same netlist. It took 14.1 minutes at tt, one run at a time, with the schematic's switches (doc/runs/model_bench_changes.txt), and at the same ratio it would take about 44 minutes (estimate), past that limit. So before lna_bypass is listed in the sign-off, the transient decks must spend fewer steps, or the switches hold fewer devices. The trial figures improved from 1 to 5 um fingers on every count, so wider fingers are the next trial. 1 um fingers are out of the question for run time alone.
 
 ## Drawing lna_bypass
 
