@@ -66,14 +66,14 @@ The same copy, at tt, one run at a time with `-j 1`, timed with `/usr/bin/time -
 |---|---|---|---|
 | sg13_hv devices simulated | 115 | 367 | 1391 |
 | byp_edges (3 us, no tone) | 17 s | 37 s | 2 min 19 s |
-| twotone, low level (0.25 us at 2 ps) | 5 min 20 s | 17 min 0 s (15 min 8 s in an earlier run) | TWO_LOW_1 |
-| twotone, both levels | 10 min 42 s | 33 min 3 s | TWO_BOTH_1 |
+| twotone, low level (0.25 us at 2 ps) | 5 min 20 s | 17 min 0 s (15 min 8 s in an earlier run) | not finished in 30 min |
+| twotone, both levels | 10 min 42 s | 33 min 3 s | stopped at 30 min |
 
-The two-tone run with 5 um fingers was stopped by signoff at its 30-minute limit a run in the first attempt, during the second level. The time above is from a second run through a configuration of the copy that includes benches/records.toml and sets `patience = 3`. The 1 um run used the 30-minute limit.
+The two-tone run with 5 um fingers was stopped by signoff at its 30-minute limit a run in the first attempt, during the second level. The time above is from a second run through a configuration of the copy that includes benches/records.toml and sets `patience = 3`. The 1 um run kept the 30-minute limit, and signoff stopped it before its first level had finished.
 
 byp_edges reads the same with every variant: Ic1 settled 90.1 ns and VCAS 72.2 ns after BYP falls, and Vce2 at most 1.27 V. The two-tone run with 5 um fingers reads a gain of 13.70 dB and IIP3 of 3.69 dBm (slope 3.02), against 14.45 dB and 2.81 dBm (slope 2.94) with the schematic's switches, because the output match is detuned as in the S-parameters above.
 
-With 5 um fingers the transients run 2.2 to 3.1 times longer than with the schematic's single devices, and the transistors' two-tone bench alone passes signoff's 30-minute limit a run at tt. The model bench runs the transistors' two-tone levels and compression transients on the same netlist. It took 14.1 minutes at tt, one run at a time, with the schematic's switches (doc/runs/model_bench_changes.txt), and at the same ratio it would take about 44 minutes (estimate), past that limit. So before lna_bypass is listed in the sign-off, the transient decks must spend fewer steps, or the switches hold fewer devices. The trial figures improved from 1 to 5 um fingers on every count, so wider fingers are the next trial. 1 um fingers are out of the question for run time alone.
+With 5 um fingers the transients run 2.2 to 3.2 times longer than with the schematic's single devices, and the transistors' two-tone bench alone passes signoff's 30-minute limit a run at tt. The model bench runs the transistors' two-tone levels and compression transients on the same netlist. It took 14.1 minutes at tt, one run at a time, with the schematic's switches (doc/runs/model_bench_changes.txt), and at the same ratio it would take about 44 minutes (estimate), past that limit. So before lna_bypass is listed in the sign-off, the transient decks must spend fewer steps, or the switches hold fewer devices. The trial figures improved from 1 to 5 um fingers on every count, so wider fingers are the next trial. With 1 um fingers byp_edges ran 8.4 times longer and the first two-tone level did not finish in 30 minutes, so 1 um fingers are out of the question on run time alone.
 
 ## Drawing lna_bypass
 
