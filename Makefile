@@ -241,7 +241,6 @@ bypass-compression: layout
 .PHONY: bypass-costs
 
 COST_VARIANTS := 'design=' \
-	'detune_switch=/^XSDET\s/d' \
 	'rfin_arm=/^XCIN\s/d;/^XSIN\s/d' \
 	'rfout_arm=/^XCOUT\s/d;/^XSOUT\s/d' \
 	'shunt_arm=/^XCSH\s/d;/^XSSH\s/d' \

@@ -11,9 +11,10 @@ RSRC IN 0 50
 RLOAD OUT 0 50
 
 * The core with the coils of lna, without the bypass cells, which this
-* configuration does not hold. EN drives the core's own EN pin.
-XCORE IN OUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF lna_core
-XLB LBIN BASE lna_coil l=1.732n q=10 rdc=2.5
+* configuration does not hold. EN drives the core's own EN pin, and THRU is
+* held at VSS as in gain mode.
+XCORE IN OUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF VSS lna_core
+XLB LBIN BASE lna_coil l=2.0n q=10 rdc=2.9
 XLE EMIT VSS lna_coil l=0.225n q=7 rdc=0.35
 XLOUT COLL TAP VCC lna_coil_tap l1=0.57n l2=0.47n k=0.5 q=10 rdc=1.5
 

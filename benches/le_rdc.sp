@@ -16,8 +16,8 @@ XPADI IN VCC VSS rig_pad
 XPADO OUT VCC VSS rig_pad
 
 * the core with the coils of lna, Le's rdc taken from le_rdc
-XCORE IN OUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF lna_core
-XLB LBIN BASE lna_coil l=1.732n q=10 rdc=2.5
+XCORE IN OUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF VSS lna_core
+XLB LBIN BASE lna_coil l=2.0n q=10 rdc=2.9
 XLE EMIT VSS lna_coil l=0.225n q=7 rdc={le_rdc}
 XLOUT COLL TAP VCC lna_coil_tap l1=0.57n l2=0.47n k=0.5 q=10 rdc=1.5
 

@@ -1,6 +1,6 @@
-* Bypass through path, output parting switch and input detune switch
+* Bypass through path and output parting switch
 
-.subckt lna_bypass RFIN RFOUT AMPOUT BASE EMIT THRU THRUB VSS VSSO
+.subckt lna_bypass RFIN RFOUT AMPOUT THRU THRUB VSS VSSO
 
 * as and ad are left at zero, so the sg13_hv model computes the junction areas.
 * Every switch uses fingers of 1 or 2 um. The kit's bulk resistance grows as the
@@ -47,12 +47,6 @@ XRNAMP THRU NAMP VSS rppd w=0.5u l=19.5u
 * 60 um, 5.4 pF: in series with Cbout, -j5 ohm in the gain path
 XCAMP NAMP RFOUT cap_cmim w=60u l=60u
 
-* Detune switch across Q1's base and emitter, on while the amplifier sleeps
-* 150 um: 24 ohm at ss 85 C stops the sleeping input's series resonance,
-* 31 fF off, taken out of Cex
-XSDET BASE GDET EMIT VSS sg13_hv_nmos w=150u l=0.45u ng=150
-XRGDET THRU GDET VSS rppd w=0.5u l=39u
-
 * Wire loads
 XWIN RFIN VSS cparasitic c=10f
 XWOUT RFOUT VSS cparasitic c=10f
@@ -62,6 +56,4 @@ XWNMID NMID VSS cparasitic c=10f
 XWNOUT NOUT VSS cparasitic c=5f
 XWNSH NSH VSS cparasitic c=5f
 XWNAMP NAMP VSS cparasitic c=5f
-XWBASE BASE VSS cparasitic c=5f
-XWEMIT EMIT VSS cparasitic c=5f
 .ends lna_bypass

@@ -1,7 +1,7 @@
 * Drawn core of the LNA: every kit device, no coils
 
-.subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF
-XAMP BASE EMIT COLL VCAS MID VSS lna_amp
+.subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF THRU
+XAMP BASE EMIT COLL VCAS MID VSS THRU lna_amp
 XBIAS IREF LBIN EN ENB VCC VSS lna_bias
 XCBIAS VCC VCAS ENB VSS lna_cbias
 XEN EN ENB VCC VSS lna_enable
@@ -13,9 +13,11 @@ XCBOUT TAP RFOUT cap_cmim w=36u l=36u
 * Cm tunes the whole output coil to 5.8 GHz. Its series resistor damps the
 * L1-Cm series resonance near 8 GHz. Both return to VSSO, so the tank's
 * current stays off the bonds that close Q1's input loop.
-* 15.4 um centres the tank between the cap corners with the parting switch in
+* 15.4 um centres the tank between the cap corners with the parting switch in.
+* Rcm is 0.8 um long (0.5 um before the RF pads carried their ESD pair), which
+* holds Rollett K above 1 at fast_cold with 100 pH ground bonds.
 XCM COLL CMB cap_cmim w=15.4u l=15.4u
-XRCM CMB VSSO VSS rppd w=40u l=0.5u
+XRCM CMB VSSO VSS rppd w=40u l=0.8u
 
 * Cdd with a damping branch, so the 1 nH bond wire against Cdd has a Q under 5.
 * MIM.g allows 5625 um2 in one device, so both are repeated instances.

@@ -7,7 +7,7 @@ import klayout.db as db
 Q1_COUNT, Q1_EMITTERS = 12, 3           # XQ1A..XQ1L
 QREF_COUNT, QREF_EMITTERS = 8, 1        # XQREF1..XQREF8
 Q2_EMITTERS = 10                        # XQ2A, XQ2B
-CEX_W, CEX_L = 12.8, 12.8
+CEX_W, CEX_L = 10.8, 10.8
 CREF_W, CREF_L = 36.0, 36.0
 CCAS_W, CCAS_L = 44.0, 44.0
 CBIN_W, CBIN_L = 36.0, 36.0
@@ -20,7 +20,7 @@ RE_W, RE_L = 20.0, 0.7                  # XRE1..XRE8
 RFEED_W, RFEED_L = 1.0, 7.4
 RTOP_W, RTOP_L = 1.0, 8.4
 RBOT_W, RBOT_L = 1.0, 37.7
-RCM_W, RCM_L = 40.0, 0.5
+RCM_W, RCM_L = 40.0, 0.8
 RDAMP_W, RDAMP_L = 20.0, 0.6
 CGND_W, CGND_L = 25.0, 25.0
 RGND_W, RGND_L = 10.0, 0.7
@@ -33,6 +33,10 @@ S4_W, S4_L = 2.0, 0.45
 S5_W, S5_L = 2.0, 0.45
 INVERTER_P_W, INVERTER_P_L = 2.0, 0.45
 INVERTER_N_W, INVERTER_N_L = 1.0, 0.45
+SDET_W, SDET_L = 150.0, 0.45                    # XSDET
+SDET_FINGER_W = 2.0
+SDET_COLUMN_FINGERS = 15
+RGDET_W, RGDET_L = 0.5, 39.0                    # XRGDET
 
 # Layers
 GATPOLY, CONT, NWELL, PSD, THICK_OXIDE, MIM = (5, 0), (6, 0), (31, 0), (14, 0), (44, 0), (36, 0)
@@ -249,6 +253,7 @@ stack(MID_BUS[0], Q1_ROWS[0] + 0.9, MID_BUS[1], Q1_ROWS[-1] + 1.46, M2, M3)
 # row. A block of two by two resistors lies outside each Qref row, and its left
 # column reaches under the straps' zone.
 RE_LEFT = MID_BUS[0] - 0.5 - 2 * (RE_W + 0.4) - 0.6
+vss_bands = []
 for index, y in enumerate(REF_ROWS):
     row = [npn(QREF_EMITTERS, CENTRE + (k - 1.5) * REF_PITCH, y) for k in range(QREF_COUNT // len(REF_ROWS))]
     metal(M1, QB_LINK[0], row[0].base.bottom, row[-1].base.right, row[0].base.top)
@@ -291,6 +296,7 @@ for index, y in enumerate(REF_ROWS):
     # rail. The eight resistors' 0.8 mA returns this way, so the band is wide,
     # and only Metal3 runs under the emitter sheet.
     band = (vss_band.bottom - 1.3, vss_band.top + 1.3)
+    vss_bands.append(band)
     for x in (RE_LEFT + 1.0, RE_LEFT + 7.0, CENTRE - 10.0, CENTRE - 1.6, CENTRE + 7.4, MID_BUS[0] - 2.7):
         stack(x, vss_band.bottom, x + 1.6, vss_band.top, M1, M3)
     metal(M3, RAIL[0], band[0], vss_band.right, band[1])
@@ -357,6 +363,126 @@ metal(M3, RAIL[0], tap_rows[0].bottom, RAIL[1], vss_top)
 stack(RAIL[0], tap_rows[0].bottom, RAIL[1], vss_top, M3, M4)
 stack(PINS[0], YC - 3.0, PINS[0] + 4.5, YC + 3.0, M4, TM2)
 pin("VSS", TM2, PINS[0], YC - 3.0, PINS[0] + 4.5, YC + 3.0)
+
+# Detune switch: two blocks of columns in the left column, under and over Cex,
+# between the BASE strip on TopMetal1 and the EMIT sheet on Metal5, which both
+# reach over each block. Each column is one device with its fingers across it,
+# drain strips to BASE buses and source strips to EMIT buses on Metal2, and its
+# gate bar on the BASE side. The buses rise wherever the VSS bands and tap rows
+# leave Metal3 and Metal4 free. XRGDET runs up beside the pins from the gates.
+SOURCE_GAP = 0.8                # Activ to Activ across an EMIT bus
+DRAIN_GAP = 1.45                # Activ to Activ across a BASE bus and two gate bars
+BASE_BUS = DRAIN_GAP + 0.16
+EMIT_BUS = SOURCE_GAP + 0.16
+
+
+def free_spans(low, high, blocked, margin=0.3, least=1.3):
+    """Pieces of (low, high) clear of the blocked ranges by margin."""
+    spans = [(low, high)]
+    for start, stop in blocked:
+        spans = [piece for a, b in spans for piece in ((a, min(b, start - margin)), (max(a, stop + margin), b))
+                 if piece[1] - piece[0] >= least]
+    return spans
+
+
+def detune_columns(count, left, bottom, blocked):
+    """count columns from an outer BASE bus at left, the fingers' ends at bottom; the gate spine's box and the extent."""
+    width = SDET_FINGER_W
+    fingers = SDET_COLUMN_FINGERS
+    x = left + BASE_BUS - 0.08
+    base_buses, emit_buses, gate_bars = [], [], []
+    for k in range(count):
+        device = Device("nmosHV", {"w": width * fingers, "l": SDET_L, "ng": fingers}, x + width, bottom, rotation=90)
+        strips = sorted(device.boxes(METAL[M1]), key=lambda box: box.center().y)
+        gates = sorted(device.boxes(GATPOLY), key=lambda box: box.center().y)
+        low, high = strips[0].bottom - 0.07, strips[-1].top + 0.07
+        drain_left = k % 2 == 0
+
+        # strips: even ones to EMIT, odd ones to BASE, each on its own side
+        for index, strip in enumerate(strips):
+            middle = strip.center().y
+            stack(x + 0.3, middle - 0.145, x + width - 0.3, middle + 0.145, M1, M2)
+            to_left = drain_left == (index % 2 == 1)
+            if to_left:
+                metal(M2, x, middle - 0.145, x + width - 0.3, middle + 0.145)
+            else:
+                metal(M2, x + 0.3, middle - 0.145, x + width, middle + 0.145)
+
+        # gate bar on the BASE side, down to the spine
+        bar = (x - 0.6, x - 0.18) if drain_left else (x + width + 0.18, x + width + 0.6)
+        rect(GATPOLY, bar[0], gates[0].bottom, bar[1], gates[-1].top)
+        for gate in gates:
+            middle = (sum(bar) / 2, gate.center().y)
+            rect(CONT, middle[0] - 0.08, middle[1] - 0.08, middle[0] + 0.08, middle[1] + 0.08)
+        gate_bars.append(metal(M1, bar[0] + 0.04, bottom - 0.7, bar[1] - 0.04, gates[-1].top))
+
+        if k == 0:
+            base_buses.append((left, x + 0.08))
+        step = SOURCE_GAP if drain_left else DRAIN_GAP
+        following = x + width + step
+        buses = emit_buses if drain_left else base_buses
+        if k < count - 1:
+            buses.append((x + width - 0.08, following + 0.08))
+        else:
+            buses.append((x + width - 0.08, x + width - 0.08 + (EMIT_BUS if drain_left else BASE_BUS)))
+        x = following
+
+    right = max(base_buses[-1][1], emit_buses[-1][1])
+    for x1, x2 in base_buses:
+        metal(M2, x1, low, x2, high)
+        for start, stop in free_spans(low, high, blocked):
+            stack(x1, start, x2, stop, M2, TM1)
+    for x1, x2 in emit_buses:
+        metal(M2, x1, low, x2, high)
+        for start, stop in free_spans(low, high, blocked):
+            stack(x1, start, x2, stop, M2, M5)
+    rect(THICK_OXIDE, left, bottom - 0.3, right, high + 0.3)
+    spine = metal(M1, gate_bars[0].left, bottom - 0.7, gate_bars[-1].right, bottom - 0.3)
+
+    # holes in the EMIT sheet around the BASE buses' stacks
+    holes = db.Region()
+    for x1, x2 in base_buses:
+        for start, stop in free_spans(low, high, blocked):
+            holes.insert(dbox(db.DBox(x1 - 0.3, start - 0.3, x2 + 0.3, stop + 0.3)))
+    return spine, db.DBox(left, low, right, high), holes
+
+
+blocked = list(vss_bands) + [(tap.bottom, tap.top) for tap in tap_rows]
+columns = round(SDET_W / SDET_FINGER_W / SDET_COLUMN_FINGERS)
+detune_left = NREF_LINK[1] + 1.5
+lower_spine, lower, lower_holes = detune_columns((columns + 1) // 2, detune_left, tap_rows[0].top + 0.65, blocked)
+upper_spine, upper, upper_holes = detune_columns(columns // 2, detune_left, REF_ROWS[1] + 1.43 + 0.9, blocked)
+
+# EMIT sheets from Cex's bottom plate over each block, and BASE sheets from its
+# top plate, each joining the BASE strap
+lower_sheet = db.Region(dbox(db.DBox(lower.left - 0.3, lower.bottom, lower.right + 1.0, cex.bottom.bottom + 1.0)))
+region(METAL[M5], lower_sheet - lower_holes)
+upper_sheet = db.Region(dbox(db.DBox(upper.left - 0.3, cex.bottom.top - 1.0, upper.right + 1.0, upper.top)))
+region(METAL[M5], upper_sheet - upper_holes)
+# The BASE sheets step right of the VSS pin's TopMetal1 (TM1.b) on their way to Cex
+vss_clear = PINS[0] + 4.5 + 2.0
+metal(TM1, lower.left - 0.3, 49.0, base_strap[0] + 1.0, lower.top + 0.3)
+metal(TM1, vss_clear, 49.0, base_strap[0] + 1.0, cex_top.bottom + 1.0)
+metal(TM1, upper.left - 0.3, upper.bottom - 0.3, base_strap[0] + 1.0, upper.top + 0.3)
+metal(TM1, vss_clear, cex_top.top - 1.0, base_strap[0] + 1.0, upper.top + 0.3)
+
+# Substrate ties under the VSS bands, beside each block
+for band, block in zip(vss_bands, (lower, upper)):
+    tie = Device("ptap1", {"w": 0.8, "l": band[1] - band[0] + 1.0}, right=block.left - 0.3, bottom=band[0] - 0.5)
+    tie_metal = tie.boxes(METAL[M1])[0]
+    stack(tie_metal.left, band[0], tie_metal.right, band[1], M1, M3)
+
+# XRGDET beside the pins: GDET at its lower head, THRU at its upper head, which
+# is the pin at the core's edge
+gdet_line = (RAIL[1] - 0.7, RAIL[1] - 0.3)
+rgdet = rppd(RGDET_W, RGDET_L, left=RAIL[0] + 0.4, bottom=lower_spine.bottom - 0.6)
+gdet_head, thru_head = sorted(rgdet.ends, key=lambda box: box.bottom)
+metal(M1, gdet_head.left, gdet_head.bottom, gdet_line[1], gdet_head.top)
+metal(M1, gdet_line[0], min(gdet_head.bottom, lower_spine.bottom), gdet_line[1], upper_spine.top)
+metal(M1, gdet_line[0], lower_spine.bottom, lower_spine.right, lower_spine.top)
+metal(M1, gdet_line[0], upper_spine.bottom, upper_spine.right, upper_spine.top)
+stack(thru_head.left - 0.15, thru_head.bottom, thru_head.right + 0.15, thru_head.top, M1, M2)
+pin("THRU", M2, PINS[0], thru_head.center().y - 1.0, thru_head.right + 0.15, thru_head.center().y + 1.0)
 
 # Mirror under Cref, whose VSS plate shields it from the TopMetal above: the
 # nmos pair (XMN1 split either side of XMN2) over a VSS tap row, then the pmos

@@ -427,7 +427,9 @@ def card_heading(netlist):
 def model_card(parameters, path, heading):
     lines = list(heading) + [".model lna_core_fit lna_core_va"]
     lines += [f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())]
-    lines += [".subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF",
+    # THRU only gates the detune switch, which is off in gain mode, where its off
+    # capacitance is part of the fitted admittance, so the model leaves it open
+    lines += [".subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF THRU",
               "NCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF lna_core_fit",
               ".ends lna_core", ""]
     path.write_text("\n".join(lines))

@@ -9,7 +9,7 @@ VON ON 0 1
 XREF VDD IREF ON rig_reference
 
 * DC paths through the LNA's own coils, each behind 1 H so that it is open at 5.8 GHz
-XLB LBIN LBDC lna_coil l=1.732n q=10 rdc=2.5
+XLB LBIN LBDC lna_coil l=2.0n q=10 rdc=2.9
 LTBASE LBDC BASE 1
 XLE EMDC 0 lna_coil l=0.225n q=7 rdc=0.35
 LTEMIT EMIT EMDC 1
@@ -41,7 +41,8 @@ VPVCC PVCC 0 dc 0 ac 0
 CPVSSO VSSO PVSSO 1
 VPVSSO PVSSO 0 dc 0 ac 0
 
-XCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC 0 VSSO EN IREF lna_core
+* THRU grounded: gain mode, with the detune switch off
+XCORE RFIN RFOUT LBIN BASE EMIT COLL TAP VCC 0 VSSO EN IREF 0 lna_core
 
 * Short-circuit noise currents of BASE, EMIT, COLL, LBIN, RFIN, VCC and VSSO as
 * voltages, each as it is (N) and, from EMIT on, turned by 90 degrees (J, a 1/omega
