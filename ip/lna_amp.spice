@@ -28,7 +28,7 @@ XCEX BASE EMIT cap_cmim w=10.8u l=10.8u
 * Detune switch across Q1's base and emitter, on while the amplifier sleeps
 * 150 um: about 23 ohm at ss 85 C stops the sleeping input's series resonance.
 * Extraction gives every finger its own bulk network to VSS, so the junctions
-* load BASE and EMIT to VSS. 2 um fingers put about 14 % less there than 1 um
+* load BASE and EMIT to VSS. 2 um fingers put about 12 % less there than 1 um
 * fingers and halve the device count. as and ad are left at zero, so the
 * sg13_hv model computes the junction areas.
 XSDET BASE GDET EMIT VSS sg13_hv_nmos w=150u l=0.45u ng=75
