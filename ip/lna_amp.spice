@@ -28,10 +28,11 @@ XCEX BASE EMIT cap_cmim w=10.8u l=10.8u
 * Detune switch across Q1's base and emitter, on while the amplifier sleeps
 * 150 um: about 23 ohm at ss 85 C stops the sleeping input's series resonance.
 * Extraction gives every finger its own bulk network to VSS, so the junctions
-* load BASE and EMIT to VSS. 2 um fingers put about 12 % less there than 1 um
-* fingers and halve the device count. as and ad are left at zero, so the
-* sg13_hv model computes the junction areas.
-XSDET BASE GDET EMIT VSS sg13_hv_nmos w=150u l=0.45u ng=75
+* load BASE and EMIT to VSS through about 13 ohm whatever the finger width. 5 um
+* fingers put less junction there than 1 or 2 um fingers, and only 30 devices
+* into every transient. as and ad are left at zero, so the sg13_hv model
+* computes the junction areas.
+XSDET BASE GDET EMIT VSS sg13_hv_nmos w=150u l=0.45u ng=30
 * 20 kohm: the gate follows the RF
 XRGDET THRU GDET VSS rppd w=0.5u l=39u
 
