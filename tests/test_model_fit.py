@@ -222,7 +222,7 @@ NETLIST = """* header
 .subckt lna_core RFIN RFOUT LBIN BASE EMIT COLL TAP VCC VSS VSSO EN IREF THRU
 X3 BASE EMIT cap_cmim l=12.8u w=12.8u
 X4 RFIN LBIN cap_cmim l=36u w=36u
-X5 BASE xamp_gdet EMIT VSS sg13_hv_nmos l=0.45u w=2u
+X5 BASE xamp_gdet EMIT VSS sg13_hv_nmos l=0.45u w=5u
 .ends lna_core
 * coil
 .subckt lna_coil A B l=1n q=10 rdc=0.1
