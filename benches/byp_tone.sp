@@ -30,7 +30,10 @@ XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 * The rows read the tone against its own settled levels in the same run, to 0.5
 * and 1 dB, so the solver keeps its default tolerances under a step limit of a
 * twentieth of the tone's period.
-.options method=gear
+* gmin at 1e-15: with the detune switch extracted as 30 fingers, gmin stepping
+* from the default gmin lost the bypass operating point at tt to the HBTs'
+* self-heating NaN (doc/notes/detune-switch-extracted.md)
+.options method=gear gmin=1e-15
 .control
 save v(out) v(byp) v(emf)
 tran 1n 0.35u 0 8.6p
