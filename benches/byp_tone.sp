@@ -32,7 +32,7 @@ XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 * twentieth of the tone's period.
 * gmin at 1e-15: with the detune switch extracted as 30 fingers, gmin stepping
 * from the default gmin lost the bypass operating point at tt to the HBTs'
-* self-heating NaN (doc/notes/detune-switch-extracted.md)
+* self-heating NaN (note "Detune switch in the core", Figures before and after)
 .options method=gear gmin=1e-15
 .control
 save v(out) v(byp) v(emf)
