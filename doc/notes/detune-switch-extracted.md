@@ -68,6 +68,8 @@ The transient benches were run at tt and slow_hot with 5 um fingers, extracted (
 
 In that run byp_fall lost its operating point at tt. It starts in bypass, gmin stepping and source stepping failed after the HBTs' self-heating network returned NaN, and the transient start stopped on "timestep too small". The same deck had converged with 2 um fingers, and the noise deck in bypass at tt failed the same way with 5 um fingers and a 0.9 um Rcm, so the bypass operating point is fragile rather than wrong. benches/byp_tone.sp now sets gmin to 1e-15, as tried earlier for the note "Operating point with the bypass in place" (Fix), and byp_fall at tt then gives the same levels as with 2 um fingers (settled at -44.14 and -26.26 dBV, 86 ns). The deck was rerun at all five corners with `signoff sim signoff/lna.toml byp_rise byp_fall --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 1`, and every operating point was found. The path settles within 84 to 145 ns of BYP rising (slow_hot is the worst), and the tone overshoots its settled level by at most 0.04 dB on either edge.
 
+The bypass's two-tone and supply-current benches found their operating points with 5 um fingers too (`signoff sim signoff/lna.toml byp_twotone byp_idd --corner tt,fast_hot --samples 0 -j 1`): IIP3 in bypass 28.3 dBm at tt, slope 2.94, and 4.1 nA in bypass at fast_hot.
+
 The model bench at slow_hot with 5 um fingers (`signoff sim signoff/lna.toml model --corner slow_hot --samples 0 -j 1`, extracted) took 29.7 minutes beside other runs, against the tool's limit of 30, and met every row: IIP3 on the transistors -1.27 dBm, the model's -1.10 dBm, model S21 within 0.001 dB. That bench's transistor runs must still be cut as the design review asks.
 
 Bypass S22 keeps only 0.07 dB of margin at slow_hot. It was 0.23 dB before, and the ESD pair had already taken most of it. The detune switch and Lb set RFIN's side of the path, so a later re-match of the path's output side should be run with this core.
