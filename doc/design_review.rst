@@ -422,7 +422,72 @@ The bypass plan's findings, BP1 to BP9, with the fix as built and what covers it
      - The RFIN arm is 200 um and the detune switch 150 um, sized for NF; the RFOUT arm is 400 um, sized for loss. Their costs are in the same list.
      - Rows nf_byp_stretch and byp_s21; ``make bypass-costs``.
 
+Review of the bypass as built and of the drawing plan
+-----------------------------------------------------
+
+The bypass as built was reviewed with lna_mode and lna_bypass as schematics beside the extracted core, on a clean clone with an empty HOME and on copies of the project (R52 to R55), and a further reading reviewed the plan to draw both cells and assemble the macro (DP1 to DP6). Figures in this table come from ``signoff run signoff/lna.toml`` at the five corners with the kit's 2 kV ESD pair in each RF pad, the core and lna_mode extracted and lna_bypass a schematic, unless a recorded run or a note is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - DP1
+     - With the macro listed in the sign-off, every probe into the core breaks.
+     - serious
+     - Not built yet. lna.toml lists the leaf cells, now lna_core and lna_mode with their GDS and lna_bypass as a schematic, and lna_macro is not assembled, which signoff/pending lists.
+     - signoff/pending; the whole sign-off at five corners.
+   * - DP2
+     - With the macro listed, the model bench finds no lna_core to fit.
+     - serious
+     - As DP1. The model bench fits the extracted lna_core, which is a listed leaf.
+     - Rows iip3, model_s21, iip3_model and ic1_model at five corners; q1_two_emitters caught.
+   * - DP3
+     - Extraction grounds the switches' junctions, which the schematic floats.
+     - serious
+     - Trial switches of 200 and 600 um with 1, 2 and 5 um fingers were extracted. They load each terminal with 0.3 to 0.6 fF per um to VSS where the schematic's device shows at most 14 fF, so 5 um fingers were chosen (least load, least Coff, a fifth of the devices). The detune switch moved into the core with 5 um fingers, and Cex (10.8 um), Lb (2.0 nH) and Rcm were retuned on its extraction. With extracted 5 um switches in lna_bypass, on a copy, bypass S22 reads -3.4 dB and gain-mode S22 -6.0 dB at tt, so the path must be re-matched before lna_bypass is drawn into the sign-off.
+     - ``make switch-trials`` (doc/runs/switch_trials.txt); doc/notes/switch-extraction.md; doc/notes/detune-switch-extracted.md; rows s11, s22, byp_s22 and k_ground at five corners.
+   * - DP4
+     - The extracted switches can take CI past 30 minutes.
+     - serious
+     - Timed on a copy at tt: with extracted 5 um switches in lna_bypass byp_edges ran 2.2 times and the transistors' two-tone 3.1 times longer than with the schematic's (33 minutes for both levels of the old two-tone bench), and with 1 um fingers the first level did not finish in 30 minutes. The model bench was shortened first (R55). Before lna_bypass is listed, its finger count or the transient decks' steps must come down further.
+     - doc/notes/switch-extraction.md; CI's wall time in the closing note.
+   * - DP5
+     - The 52 kohm holds of lna_mode are bent resistors that could extract too long.
+     - minor
+     - Drawn as the kit's rppd PCell with b = 7 and l = 24.015 um, stated the same way in ip/lna_mode.spice, and extracted at that value. The break before make is 36.4 ns at least (fast_hot) on the extracted cell alone, and the path settles in 150.6 ns at slow_hot.
+     - signoff/lna_mode.toml, row break_before_make at tt, slow_hot and fast_cold; row byp_settle at five corners; ``make mode`` (doc/runs/mode.txt).
+   * - DP6
+     - The plan called the mode decode three static gates.
+     - minor
+     - The datasheet describes the Schmitt inputs, the two RC holds and the drivers of the drawn cell.
+     - The datasheet (Bypass gain step).
+   * - R52
+     - The RF pads' ESD leaves bypass S22 with no margin.
+     - serious
+     - Every bench's pad carries the kit's diodevdd_2kv and diodevss_2kv beside its 80 fF, biased from the rig's VCC and VSS, and so does model/example.sp. The ESD pair took k_ground at fast_cold to 0.920, which the core's retune brought back to 1.052. Bypass S22 is -9.07 dB at worst (slow_hot), so the re-match of the bypass output side is left to the drawn bypass, where the extracted switches dominate it (DP3).
+     - Rows s11, s22, byp_s11, byp_s22 and k_ground at five corners; ``make esd`` (doc/runs/esd.txt), both modes with no ESD, the 2 kV and the 4 kV pair.
+   * - R53
+     - The datasheet gave a stale output coil.
+     - minor
+     - The datasheet's list of what the chip provides takes every coil value from ip/lna.spice (Lb 2.0 nH, L1 0.57 nH).
+     - The list read against ip/lna.spice.
+   * - R54
+     - Gain mode's input is rated at only -23 dBm.
+     - minor
+     - No change in this round. The rating stands in the datasheet. It is not yet restated on a drawn macro, since the macro is not assembled.
+     - ``make overload`` (doc/runs/overload.txt), on the schematic bypass.
+   * - R55
+     - The model bench's serial chain sits near the sign-off tool's 30-minute limit a run.
+     - serious
+     - The transistors' and the model's compression levels run 61 ns (was 150 ns) with the steady gain read from 30 to 60 ns, the two-tone levels run 0.15 us (was 0.25 us) at a 3 ps step limit (was 2 ps) with the tones ramped over 20 ns, and the levels of one kind run two at a time, each ngspice on one thread. The bypass's two-tone bench is scheduled beside the model bench rather than after it. Every printed figure is recorded before and after at tt and slow_hot.
+     - doc/runs/model_bench_changes.txt; each bench's longest run and CI's wall time in the closing note.
+
 What is covered now
 -------------------
 
-The sign-off runs, the recorded runs and the pytest suite cover every finding above. lna_mode and lna_bypass are not drawn yet, which signoff/pending lists. The core is drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.
+The sign-off runs, the recorded runs and the pytest suite cover every finding above. lna_bypass is not drawn yet and lna_macro is not assembled, which signoff/pending lists. The core and lna_mode are drawn and extracted, every transistor row is judged on the extracted core with the lumped coils, and the model rows on the model fitted to it at the same corner.

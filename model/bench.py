@@ -34,7 +34,7 @@ TROUBLE = re.compile(r"error|abort|timestep too small|singular matrix|no such|un
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 GM_STEP = 1e-3
 TAU_CHARGE = 1e-12
-TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.1e-6, t_to=0.2e-6)
+TWO_TONE = dict(f1=5.80e9, f2=5.81e9, t_from=0.05e-6, t_to=0.15e-6)
 COMPRESSION_WINDOW = (30e-9, 60e-9)
 RAMP = 0.5e-9
 STEP_WINDOW_CYCLES = 5

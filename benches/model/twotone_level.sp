@@ -5,11 +5,11 @@
 * supply, ground, EN held high and the reference on
 XRIG VCC VSS VSSO EN BYP IREF rig_awake
 
-* The run starts from the operating point, so the tones ramp on over 50 ns from
-* t = 0 and the window is 0.1 to 0.2 us, once VCAS's envelope has settled. At tt a
+* The run starts from the operating point, so the tones ramp on over 20 ns from
+* t = 0 and the window is 0.05 to 0.15 us, once VCAS's envelope has settled. At tt a
 * 3 ps step moved IIP3 by 0.11 to 0.13 dB and the slope by under 0.01 from their
 * 2 ps figures over the same windows.
-BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, time/50n)
+BEMF EMF 0 V = {amp}*(sin(3.6442474e10*time) + sin(3.6505306e10*time))*min(1, time/20n)
 RSRC EMF IN 50
 RLOAD OUT 0 50
 XPADI IN VCC VSS rig_pad
@@ -21,6 +21,6 @@ XDUT IN OUT VCC VSS VSSO EN BYP IREF lna
 .control
 set num_threads=1
 save v(emf) v(out)
-tran 1n 0.2u 0 3p
+tran 1n 0.15u 0 3p
 write twotone.raw v(emf) v(out)
 .endc

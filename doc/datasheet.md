@@ -1,8 +1,8 @@
 # coupledemitter-lna datasheet
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 2.5 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.48, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 3 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.62, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
 
-A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.6 to 5.5 dB of loss, a gain step of 18.7 dB at tt. The mode decode (lna_mode) and the bypass path (lna_bypass) are schematics with estimated wire loads and are not drawn yet, so every bypass figure below comes from the extracted core beside those two schematics.
+A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.4 to 5.2 dB of loss, a gain step of 18.4 dB at tt. The core, which holds the detune switch, and the mode decode (lna_mode) are drawn and extracted. The bypass path (lna_bypass) is still a schematic with estimated wire loads, so every bypass figure below comes from the extracted core and lna_mode beside that schematic.
 
 ```
                                                             VCC
@@ -20,11 +20,11 @@ A switched bypass gain step serves strong signals. With BYP high while EN is hig
 
 ```
  EN ──┐                      AMPEN ──> lna_core's EN
- BYP ─┴─ lna_mode (Schmitt, ──> THRU, THRUB ──> the switches of lna_bypass
+ BYP ─┴─ lna_mode (Schmitt, ──> THRU, THRUB ──> the switches of lna_bypass and SDET
           break before make)
 
  RFIN ─┬──────────────────── lna_core ── AMPOUT ── SAMP (on in gain mode) ── CAMP ──┬── RFOUT
-       │                     BASE ── SDET (on in bypass) ── EMIT                     │
+       │      THRU ──> lna_core: BASE ── SDET (on in bypass) ── EMIT                 │
        └── CIN ── SIN ── NMID ── SOUT ── COUT ───────────────────────────────────────┘
                           │
                          CSH ── SSH (on in gain mode) ── VSSO
@@ -61,7 +61,7 @@ VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF ac
 | VSS and VSSO bonds, each | coupled by 0 to 0.5, 25 pH shared | | 50 | pH |
 | VCC bond | with 0.2 ohm, to a stiff board supply | | 1 | nH |
 
-The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). The run covers both modes with the bypass in place. With 50 pH on each ground and 25 pH shared, coupled by 0 to 0.5, gain mode's worst S22 is -11.0 dB and its worst S11 -11.3 dB (both uncoupled, fast_cold), and its least K 1.49 (coupled by 0.5, fast_cold); in bypass K stays at 1.10 (fast_cold, a passive path) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH each, coupled by 0.3, K is 1.28 (row k_ground), but uncoupled S11 reaches -8.4 dB and S22 -8.9 dB at fast_cold, and coupled by 0.5 K falls to 0.97 (the resized core before the bypass gave 0.94, doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit in gain mode is the receiver's largest signal, where Q2's peak Vce was 1.35 V at fast_cold on the core before the bypass (`make datasheet-runs`, doc/runs/func_max.txt, extracted) and 1.37 V with the bypass in place (`make overload`, below).
+The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). The run covers both modes with the bypass in place, but it was made before the RF pads carried the ESD pair and before the detune switch moved into the core, and has not been run again. On the present design the row k_ground (100 pH each, coupled by 0.3, 25 pH shared) reads 1.05 at fast_cold in `signoff run signoff/lna.toml`. With 50 pH on each ground and 25 pH shared, coupled by 0 to 0.5, gain mode's worst S22 is -11.0 dB and its worst S11 -11.3 dB (both uncoupled, fast_cold), and its least K 1.49 (coupled by 0.5, fast_cold); in bypass K stays at 1.10 (fast_cold, a passive path) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH each, coupled by 0.3, K is 1.28 (row k_ground), but uncoupled S11 reaches -8.4 dB and S22 -8.9 dB at fast_cold, and coupled by 0.5 K falls to 0.97 (the resized core before the bypass gave 0.94, doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit in gain mode is the receiver's largest signal, where Q2's peak Vce was 1.35 V at fast_cold on the core before the bypass (`make datasheet-runs`, doc/runs/func_max.txt, extracted) and 1.37 V with the bypass in place (`make overload`, below).
 
 ## Power-down and wake-up sequence
 
@@ -73,11 +73,11 @@ The figure comes from the wake and pdown benches at tt on the extracted core (`m
 
 | Corner | Ic1 within 2 % after EN | VCAS within 10 mV after EN | Largest Vce2 while Q2 conducts, waking / sleeping | Supply current asleep |
 |---|---|---|---|---|
-| tt | 49.5 ns | 28.7 ns | 1.17 / 1.27 V | |
-| slow_cold | 55.7 ns | 33.0 ns | 1.21 / 1.30 V | |
-| slow_hot | 50.4 ns | 30.8 ns | 1.12 / 1.26 V | |
-| fast_cold | 46.1 ns | 23.6 ns | 1.22 / 1.29 V | |
-| fast_hot | 43.6 ns | 24.8 ns | 1.12 / 1.25 V | 2.38 nA |
+| tt | 49.3 ns | 29.4 ns | 1.17 / 1.27 V | |
+| slow_cold | 55.3 ns | 33.9 ns | 1.21 / 1.29 V | |
+| slow_hot | 50.2 ns | 32.0 ns | 1.12 / 1.25 V | |
+| fast_cold | 46.0 ns | 24.2 ns | 1.22 / 1.29 V | |
+| fast_hot | 43.5 ns | 25.4 ns | 1.12 / 1.24 V | 2.67 nA |
 
 These come from `signoff run signoff/lna.toml` (rows wake_ic, wake_vcas, vce2_wake, vce2_pdown and pdown), extracted. Settling counts from EN's 50 % crossing to the last time the waveform leaves its band. The sleep current is the VCC current with the reference off, averaged 8 us after EN falls, and is given at fast_hot, the leakage corner. "Conducts" means more than 1 % of Q2's active current. In the first 7 ns after EN rises, Q2 charges MID through its own emitter, at up to 12 uA (0.35 % of its active current) with up to 1.63 V across it at fast_hot (the wake bench at fast_hot on the core before the bypass, rerun with Q2's current and Vce written out). That is below the 1 % threshold and is stated here for the reliability review.
 
@@ -102,9 +102,9 @@ With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), 
 
 | EN | BYP | Mode | Amplifier | Through path | Reference into IREF | Supply current |
 |---|---|---|---|---|---|---|
-| low | either | sleep | off | open | must be off | 2.4 nA at fast_hot |
+| low | either | sleep | off | open | must be off | 2.7 nA at fast_hot |
 | high | low | gain | on | open, shunt arm on, parting switch on | on | 4.51 mA at tt with the reference |
-| high | high | bypass | off, input detuned, tank parted from RFOUT | closed | must be off | 3.8 nA at fast_hot |
+| high | high | bypass | off, input detuned, tank parted from RFOUT | closed | must be off | 4.7 nA at fast_hot |
 
 EN and BYP are Schmitt inputs on VCC. lna_mode makes AMPEN, the core's own enable, as EN and not BYP, and THRU and THRUB, which drive the switches of the bypass, as EN and BYP. It orders them break before make: when BYP rises the amplifier is told to sleep first and the path closes 37 to 57 ns later, and when BYP falls the path opens first and the amplifier is told to wake 36 to 56 ns later. The board's reference must be on only while EN is high and BYP low. Left on in bypass it draws 100.1 to 100.4 uA through the sleeping core's S2 and does nothing else: Ic1 stays below 0.04 nA (`make reference-on`, doc/runs/reference_on.txt, extracted). A board that slows EN or BYP should keep the reference on until a ramp into sleep or bypass has ended and turn it on as the ramp back to gain mode begins, since the Schmitt inputs decide where in the ramp the mode changes.
 
@@ -118,25 +118,25 @@ EN and BYP are Schmitt inputs on VCC. lna_mode makes AMPEN, the core's own enabl
 
 These come from `make mode` (doc/runs/mode.txt), the extracted lna_mode alone with the devices that its outputs drive in lna as loads, 2 ns edges and then 10 us edges on EN and BYP. With the 10 us edges each output makes its four transitions and no more.
 
-The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted core, lna_mode and lna_bypass schematics):
+The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted core and lna_mode, lna_bypass a schematic, the 2 kV ESD pair on each RF pad):
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 5.8 GHz in bypass | at least -8 | -4.34 | -4.11 | -5.47 | -3.58 | -4.64 | dB |
-| Gain step, gain-mode S21 less bypass S21 | | 18.72 | 18.79 | 17.70 | 19.19 | 18.23 | dB |
-| S11 in bypass, worst from 5.725 to 5.850 GHz | at most -9 | -22.1 | -23.0 | -20.5 | -22.1 | -21.3 | dB |
-| S22 in bypass, worst from 5.725 to 5.850 GHz | at most -9 | -11.08 | -11.45 | -10.85 | -10.94 | -10.71 | dB |
-| IIP3 in bypass, tones at 5.80 and 5.81 GHz, -15 and -5 dBm a tone | at least +10 | +28.2 | +26.3 | +24.7 | +31.2 | +29.5 | dBm |
-| Its third-order slope | 2.5 to 3.5 | 2.90 | 2.93 | 2.91 | 2.85 | 2.87 | |
-| Path settled after BYP rises, tone within 0.5 dB | at most 200 | 112.2 | 133.0 | 146.2 | 85.0 | 94.6 | ns |
-| Ic1 within 2 % after BYP falls | at most 1000 | 90.1 | 106.1 | 99.6 | 79.0 | 75.6 | ns |
-| VCAS within 10 mV after BYP falls | at most 1000 | 72.2 | 86.3 | 83.4 | 60.8 | 59.9 | ns |
-| Vce2 while Q2 conducts, both edges of BYP | at most 1.6 | 1.27 | 1.30 | 1.26 | 1.29 | 1.25 | V |
-| Largest tone through BYP rising, above the larger settled level | at most 1 | 0.028 | 0.034 | 0.037 | 0.015 | 0.018 | dB |
-| Largest tone through BYP falling, same | at most 1 | 0.003 | 0.005 | 0.009 | 0.001 | 0.002 | dB |
-| Supply current in bypass, reference off | at most 2 uA | | | | | 3.8 | nA |
+| S21 at 5.8 GHz in bypass | at least -8 | -4.12 | -3.91 | -5.17 | -3.42 | -4.40 | dB |
+| Gain step, gain-mode S21 less bypass S21 | | 18.44 | 18.44 | 17.11 | 19.14 | 18.00 | dB |
+| S11 in bypass, worst from 5.725 to 5.850 GHz | at most -9 | -25.4 | -24.3 | -30.4 | -23.1 | -27.0 | dB |
+| S22 in bypass, worst from 5.725 to 5.850 GHz | at most -9 | -9.43 | -9.69 | -9.07 | -9.51 | -9.13 | dB |
+| IIP3 in bypass, tones at 5.80 and 5.81 GHz, -15 and -5 dBm a tone | at least +10 | +28.3 | +26.9 | +25.1 | +30.7 | +28.6 | dBm |
+| Its third-order slope | 2.5 to 3.5 | 2.94 | 2.94 | 2.94 | 2.92 | 2.98 | |
+| Path settled after BYP rises, tone within 0.5 dB | at most 200 | 115.1 | 137.2 | 150.6 | 87.2 | 97.0 | ns |
+| Ic1 within 2 % after BYP falls | at most 1000 | 94.2 | 111.6 | 105.5 | 81.9 | 78.9 | ns |
+| VCAS within 10 mV after BYP falls | at most 1000 | 76.6 | 92.2 | 89.6 | 63.9 | 63.4 | ns |
+| Vce2 while Q2 conducts, both edges of BYP | at most 1.6 | 1.27 | 1.30 | 1.25 | 1.29 | 1.25 | V |
+| Largest tone through BYP rising, above the larger settled level | at most 1 | 0.028 | 0.032 | 0.034 | 0.019 | 0.023 | dB |
+| Largest tone through BYP falling, same | at most 1 | 0.004 | 0.006 | 0.010 | 0.001 | 0.002 | dB |
+| Supply current in bypass, reference off | at most 2 uA | | | | | 4.7 | nA |
 
-The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no tone, and the tone rows from a -30 dBm tone carried through one edge from that mode's operating point. The path's own input 1 dB compression point is +20.5 dBm at tt and +18.8 dBm at slow_hot, read between the 2 dB steps of `make bypass-compression` (doc/runs/bypass_compression.txt, extracted): the gain falls by 0.01 dB (tt) and 0.02 dB (slow_hot) from -10 to 0 dBm, and by 0.33 and 0.63 dB at +15 dBm. Those runs have no ESD device on RFIN or RFOUT; the chip's protection, which the architecture expects to start conducting near +7 dBm, sets the bypass's real limit and must be added to the rating.
+The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no tone, and the tone rows from a -30 dBm tone carried through one edge from that mode's operating point. The path's own input 1 dB compression point is +20.5 dBm at tt and +18.8 dBm at slow_hot, read between the 2 dB steps of `make bypass-compression` (doc/runs/bypass_compression.txt, extracted): the gain falls by 0.01 dB (tt) and 0.02 dB (slow_hot) from -10 to 0 dBm, and by 0.33 and 0.63 dB at +15 dBm. Those runs predate the ESD pair in the benches' pads and have no ESD device on RFIN or RFOUT. The chip's protection, which the architecture expects to start conducting near +7 dBm, sets the bypass's real limit and must be added to the rating.
 
 EN and BYP need no particular edge. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, the largest Vce2 while Q2 conducts is 1.26 to 1.31 V (slow_cold), and Ic1 is within 2 % of its final value 1.50 to 1.87 us after the returning ramp's 50 % point, that is about 50 ns after the Schmitt input switches, about two thirds of the way along the ramp (`make slow-edges`, doc/runs/slow_edges.txt, extracted). The datasheet's earlier limit of 1 us on EN's edge is retired.
 
@@ -302,8 +302,8 @@ For another corner, change tt in the card's path and the kit's sections, tempera
 
 ## What the chip provides
 
-- The coils Lb (1.732 nH, Q 10, 2.5 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.496 nH from COLL to TAP and 0.470 nH from TAP to VCC, coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistors redrawn to match Le. Their Q holds at 27 C. The figures here assume aluminium's 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect loss, so at 85 C Lb's loss at 5.8 GHz is 14 % higher.
-- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT, EN and BYP. Neither the core nor lna_mode nor lna_bypass has an ESD device. EN and BYP each drive only sg13_hv gates (3 um pmos and 1 um nmos, twice, in each Schmitt trigger), so their protection needs no particular current; the RF pads' protection adds capacitance that the input and output matches, in both modes, must absorb.
+- The coils Lb (2.0 nH, Q 10, 2.9 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.57 nH from COLL to TAP and 0.47 nH from TAP to VCC, coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistors redrawn to match Le. Their Q holds at 27 C. The figures here assume aluminium's 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect loss, so at 85 C Lb's loss at 5.8 GHz is 14 % higher.
+- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT, EN and BYP. Neither the core nor lna_mode nor lna_bypass has an ESD device. Every figure of this datasheet includes the kit's 2 kV pair (diodevdd_2kv to VCC and diodevss_2kv to VSS) on each RF pad, as the benches place it, and `make esd` (doc/runs/esd.txt, extracted core and lna_mode) gives S11, S22, S21 and NF in both modes with no ESD, the 2 kV pair and the 4 kV pair. Without ESD, bypass S22 is -10.7 dB at worst and gain-mode S21 0.04 to 0.15 dB lower. The 4 kV pair takes bypass S22 past its -9 dB row at every corner (-7.7 dB at slow_hot) and gain-mode S22 to -9.7 dB at slow_hot against the -10 dB row, so a chip that needs it must re-match both output sides. EN and BYP each drive only sg13_hv gates (3 um pmos and 1 um nmos, twice, in each Schmitt trigger), so their protection needs no particular current; the RF pads' protection adds capacitance that the input and output matches, in both modes, must absorb.
 - The 100 uA reference, sinking into IREF with at least 1.2 V of compliance, on only while EN is high and BYP low.
 - Bonds for VSS, VSSO and VCC within the limits above.
 
