@@ -303,7 +303,7 @@ For another corner, change tt in the card's path and the kit's sections, tempera
 ## What the chip provides
 
 - The coils Lb (2.0 nH, Q 10, 2.9 ohm DC), Le (0.225 nH, Q 7, 0.35 ohm DC) and the tapped output coil (0.57 nH from COLL to TAP and 0.47 nH from TAP to VCC, coupled by 0.5, Q 10 for the whole coil, 1.5 ohm DC), drawn on the top metals beside the core, with the same DC resistances, or with Qref's emitter resistors redrawn to match Le. Their Q holds at 27 C. The figures here assume aluminium's 3.53e-3 per kelvin on the DC resistance and its square root on the skin-effect loss, so at 85 C Lb's loss at 5.8 GHz is 14 % higher.
-- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT, EN and BYP. Neither the core nor lna_mode nor lna_bypass has an ESD device. Every figure of this datasheet includes the kit's 2 kV pair (diodevdd_2kv to VCC and diodevss_2kv to VSS) on each RF pad, as the benches place it, and `make esd` (doc/runs/esd.txt, extracted core and lna_mode) gives S11, S22, S21 and NF in both modes with no ESD, the 2 kV pair and the 4 kV pair. Without ESD, bypass S22 is -10.7 dB at worst and gain-mode S21 0.04 to 0.15 dB lower. The 4 kV pair takes bypass S22 past its -9 dB row at every corner (-7.7 dB at slow_hot) and gain-mode S22 to -9.7 dB at slow_hot against the -10 dB row, so a chip that needs it must re-match both output sides. EN and BYP each drive only sg13_hv gates (3 um pmos and 1 um nmos, twice, in each Schmitt trigger), so their protection needs no particular current; the RF pads' protection adds capacitance that the input and output matches, in both modes, must absorb.
+- The bond pads on RFIN and RFOUT (80 fF each assumed) and ESD protection on RFIN, RFOUT, EN and BYP. Neither the core nor lna_mode nor lna_bypass has an ESD device. Every figure of this datasheet includes the kit's 2 kV pair (diodevdd_2kv to VCC and diodevss_2kv to VSS) on each RF pad, as the benches place it, and `make esd` (doc/runs/esd.txt, extracted core and lna_mode) gives S11, S22, S21 and NF in both modes with no ESD, the 2 kV pair and the 4 kV pair. Without ESD, bypass S22 is -10.7 dB at worst and gain-mode S21 0.04 to 0.11 dB lower. The 4 kV pair takes bypass S22 past its -9 dB row at every corner (-7.7 dB at slow_hot) and gain-mode S22 to -9.7 dB at slow_hot against the -10 dB row, so a chip that needs it must re-match both output sides. EN and BYP each drive only sg13_hv gates (3 um pmos and 1 um nmos, twice, in each Schmitt trigger), so their protection needs no particular current; the RF pads' protection adds capacitance that the input and output matches, in both modes, must absorb.
 - The 100 uA reference, sinking into IREF with at least 1.2 V of compliance, on only while EN is high and BYP low.
 - Bonds for VSS, VSSO and VCC within the limits above.
 
