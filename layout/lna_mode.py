@@ -1,13 +1,14 @@
 # lna_mode drawn with the SG13G2 PCells, written to build/layout/lna_mode.gds
+import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sheet import CUT, M1, M2, M3, M4, M5, METAL, TM1, TM2, Sheet, grid  # noqa: E402,F401
 
 # Layers
 GATPOLY, CONT, NWELL, PSD, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (14, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-# cut above each metal: layer, size, space, enclosure by both metals
-CUT = {1: ((19, 0), 0.19, 0.29, 0.05), 2: ((29, 0), 0.19, 0.29, 0.05), 3: ((49, 0), 0.19, 0.29, 0.05),
-       4: ((66, 0), 0.19, 0.29, 0.05), 5: ((125, 0), 0.42, 0.42, 0.42)}
-M1, M2, M3, M4, M5, TM1 = range(1, 7)
 
 # Device sizes and nets, as in ip/lna_mode.spice. Each row gives the kind, the width
 # and fingers (l = 0.45 um throughout), the gate, and the nets of the diffusion strips
@@ -127,44 +128,9 @@ RAILS = ("VCC", "VSS")
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-top = layout.create_cell("lna_mode")
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    top.shapes(layout.layer(*layer)).insert(box)
-    return box
-
-
-def metal(level, x1, y1, x2, y2):
-    return rect(METAL[level], x1, y1, x2, y2)
-
-
-def cuts(level, x1, y1, x2, y2):
-    layer, size, space, margin = CUT[level]
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = int((x2 - x1 - 2 * margin + space + 1e-6) // (size + space))
-    rows = int((y2 - y1 - 2 * margin + space + 1e-6) // (size + space))
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for a cut above metal {level} in ({x1}, {y1}; {x2}, {y2})")
-    left = grid((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-    bottom = grid((y1 + y2 - rows * size - (rows - 1) * space) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * (size + space), bottom + row * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Metal low to metal high over one box, with full cut arrays between."""
-    for level in range(low, high + 1):
-        metal(level, x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(level, x1, y1, x2, y2)
+sheet = Sheet(layout, "lna_mode")
+top = sheet.top
+rect, metal, cuts, stack, pin = sheet.rect, sheet.metal, sheet.cuts, sheet.stack, sheet.pin
 
 
 def via(x, y, low, high):
@@ -174,13 +140,6 @@ def via(x, y, low, high):
         metal(level, x - 0.1, y - 0.375, x + 0.1, y + 0.375)
     for level in range(low, high):
         rect(CUT[level][0], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def pin(net, level, x1, y1, x2, y2):
-    number = METAL[level][0]
-    metal(level, x1, y1, x2, y2)
-    rect((number, 2), x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, grid((x1 + x2) / 2), grid((y1 + y2) / 2)))
 
 
 class Device:
