@@ -65,8 +65,13 @@ tank-return: layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the
+# temporary folder and deletes them, so each tree gives KLayout a folder of its own:
+# two trees building at once (a planted fault beside another) otherwise race.
+layout: export TMPDIR = $(CURDIR)/build/layout/tmp
+
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout/tmp
 	klayout -zz -r layout/lna_core.py > build/layout/layout.log 2>&1 || { cat build/layout/layout.log; exit 1; }
 	@cat build/layout/layout.log
 	klayout -zz -r layout/lna_mode.py > build/layout/lna_mode.log 2>&1 || { cat build/layout/lna_mode.log; exit 1; }

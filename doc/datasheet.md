@@ -30,7 +30,7 @@ A switched bypass gain step serves strong signals. With BYP high while EN is hig
                          CSH ── SSH (on in gain mode) ── VSSO
 ```
 
-The drawn core (lna_core, about 317 by 153 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core extracted with its capacitance, between the lumped coils and 80 fF pads.
+The drawn core (lna_core, about 317 by 153 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core and the drawn lna_mode (about 92 by 31 um), each extracted with its capacitance, with lna_bypass as its schematic, between the lumped coils and 80 fF pads that carry the kit's 2 kV ESD pair. Figures from a recorded run made before the ESD pair or before the detune switch moved into the core say so.
 
 ## Pins
 
@@ -161,27 +161,27 @@ The overload rating is therefore -23 dBm at RFIN in gain mode, for any time, and
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 5.8 GHz | at least 11 | 14.38 | 14.68 | 12.23 | 15.61 | 13.60 | dB |
-| Noise figure at 5.8 GHz | at most 3.8 | 1.67 | 1.46 | 2.40 | 1.19 | 1.97 | dB |
-| S11, worst from 5.725 to 5.850 GHz | at most -9 | -15.6 | -17.6 | -17.8 | -12.2 | -13.6 | dB |
-| S22, worst from 5.725 to 5.850 GHz | at most -10 | -25.3 | -14.4 | -12.5 | -11.5 | -14.4 | dB |
-| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.34 | 14.58 | 12.13 | 15.62 | 13.60 | dB |
+| S21 at 5.8 GHz | at least 11 | 14.33 | 14.53 | 11.94 | 15.73 | 13.60 | dB |
+| Noise figure at 5.8 GHz | at most 3.8 | 1.74 | 1.51 | 2.50 | 1.24 | 2.07 | dB |
+| S11, worst from 5.725 to 5.850 GHz | at most -9 | -16.9 | -19.0 | -20.8 | -12.7 | -14.9 | dB |
+| S22, worst from 5.725 to 5.850 GHz | at most -10 | -21.0 | -12.9 | -11.1 | -12.4 | -15.0 | dB |
+| Transient gain, -40 dBm tone after wake-up | at least 11 | 14.27 | 14.43 | 11.84 | 15.73 | 13.60 | dB |
 | IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +3.1 | +0.5 | -0.2 | +0.4 | +0.6 | dBm |
 | IIP3, same tones, model | at least -12 | +3.3 | +0.9 | +0.0 | +0.7 | +0.8 | dBm |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 3.20 | 3.18 | 4.21 | 2.45 | 3.26 | |
-| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.869 | 0.868 | 0.861 | 0.870 | 0.869 | |
-| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.78 | 1.70 | 1.95 | 1.28 | 1.83 | |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 2.76 | 2.57 | 2.92 | 2.41 | 2.99 | |
+| abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.872 | 0.871 | 0.863 | 0.873 | 0.871 | |
+| Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.47 | 1.42 | 1.52 | 1.05 | 1.54 | |
 | Ic1 | 2.9 to 3.9 | 3.40 | 3.34 | 3.31 | 3.47 | 3.45 | mA |
 | Vce1 | at least 0.45 | 0.62 | 0.50 | 0.58 | 0.67 | 0.76 | V |
 | Vce2, peak with the -40 dBm tone | at most 1.6 | 1.21 | 1.25 | 1.16 | 1.27 | 1.16 | V |
 | IREF pin, highest waking | at most 1.2 | 0.92 | 0.99 | 0.95 | 0.88 | 0.84 | V |
 | Q of the VCC bond against the decoupling | at most 5 | 1.26 | 1.28 | 1.29 | 1.27 | 1.29 | |
 | Active power, reference included | at most 10 | 8.12 | | | | | mW |
-| Supply current asleep | at most 2 uA | | | | | 2.38 | nA |
+| Supply current asleep | at most 2 uA | | | | | 2.67 | nA |
 
-Over mismatch, with the bypass's switches drawn too, S21 is 14.32 dB at worst over 10 seeds at tt and 12.19 dB over 10 seeds at slow_hot, and the active power is 8.51 mW at worst over the 10 seeds at tt (rows s21_mismatch, s21_mismatch_slow_hot and power_mismatch). Over 30 seeds at tt Ic1 spans 3.18 to 3.61 mA, with a sigma of 3.36 % of its mean (rows ic1_mismatch and ic1_sigma); before the bypass the same row read 2.46 %. Each seed draws for every device of the netlist, so with the bypass's devices added the 30 seeds are not the same draws as before; both figures lie within the 2.4 to 4.1 % of the five sets below, and no run separated the two causes. On the core before the bypass, four more sets of 30 seeds give sigmas of 2.4 to 4.1 % and Ic1 from 3.10 to 3.72 mA, and all 150 seeds together 3.3 % (`make mismatch-shares`, doc/runs/mismatch_shares.txt, extracted).
+Over mismatch, with the bypass's switches drawn too, S21 is 14.29 dB at worst over 10 seeds at tt and 11.86 dB over 10 seeds at slow_hot, and the active power is 8.40 mW at worst over the 10 seeds at tt (rows s21_mismatch, s21_mismatch_slow_hot and power_mismatch). Over 30 seeds at tt Ic1 spans 3.19 to 3.56 mA, with a sigma of 2.63 % of its mean (rows ic1_mismatch and ic1_sigma); before the bypass the same row read 2.46 %, and 3.36 % with the bypass's schematics added. Each seed draws for every device of the netlist, so with devices added or drawn the 30 seeds are not the same draws as before; all three figures lie within the 2.4 to 4.1 % of the five sets below, and no run separated the two causes. On the core before the bypass, four more sets of 30 seeds give sigmas of 2.4 to 4.1 % and Ic1 from 3.10 to 3.72 mA, and all 150 seeds together 3.3 % (`make mismatch-shares`, doc/runs/mismatch_shares.txt, extracted).
 
-The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Every bench places the LNA between 80 fF pads and 50 ohm ports, with the VCC bond of 1 nH and 0.2 ohm to a stiff supply, 50 pH of bonds on each ground, coupled by 0.3, and 10 pH shared by both. These bonds are part of the conditions. With every bond shorted, S21 reads 0.7 to 2.0 dB higher and S22 misses its limit at both slow corners (-9.3 dB at slow_hot), so a package with other bonds needs its own run (`make bonds`, doc/runs/bonds.txt, extracted). Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
+The figures come from `signoff run signoff/lna.toml` on the extracted core at the specification's five corners (tt: 27 C, 1.8 V; slow: ss MOS, wcs HBT and passives, 1.71 V; fast: ff, bcs, 1.89 V; cold -20 C, hot 85 C). doc/results.md holds every row of that run. Every bench places the LNA between 80 fF pads, each with the kit's 2 kV ESD pair (diodevdd_2kv to VCC and diodevss_2kv to VSS), and 50 ohm ports, with the VCC bond of 1 nH and 0.2 ohm to a stiff supply, 50 pH of bonds on each ground, coupled by 0.3, and 10 pH shared by both. These bonds are part of the conditions. With every bond shorted, S21 reads 0.7 to 2.0 dB higher and S22 misses its limit at both slow corners (-9.3 dB at slow_hot), so a package with other bonds needs its own run (`make bonds`, doc/runs/bonds.txt, extracted). Noise figure counts only the LNA's own noise, referred to a 290 K source at every temperature. Power includes the 100 uA reference.
 
 ![S-parameters at tt](sparam_tt.png)
 
