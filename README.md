@@ -66,10 +66,10 @@ Every figure below comes from the extracted cells: lna_core drawn by layout/lna_
 | S21 over 10 mismatch seeds at slow_hot (own row) | at least 11 dB | | 11.86 dB | slow_hot |
 | Ic1 over 30 mismatch seeds (own row) | 2.9 to 3.9 mA | 3.19 to 3.56 mA | | tt |
 | Ic1's sigma over its mean, 30 seeds (own row, stretch) | at most 5 % | 2.63 % | | tt |
-| IIP3 on the transistors (own row) | at least -12 dBm | +3.1 dBm | -0.2 dBm | slow_hot |
-| IIP3 (model) | at least -12 dBm | +3.3 dBm | +0.0 dBm | slow_hot |
-| Model S21 against transistors | within 0.5 dB | 0.011 dB | 0.018 dB | slow_hot |
-| Model IIP3 against transistors (own row) | within 1.5 dB | +0.18 dB | +0.33 dB | slow_cold |
+| IIP3 on the transistors (own row) | at least -12 dBm | +1.3 dBm | -1.3 dBm | slow_hot |
+| IIP3 (model) | at least -12 dBm | +1.6 dBm | -1.1 dBm | slow_hot |
+| Model S21 against transistors | within 0.5 dB | 0.003 dB | 0.009 dB | fast_cold |
+| Model IIP3 against transistors (own row) | within 1.5 dB | +0.28 dB | +0.35 dB | slow_cold |
 | Noise figure, stretch | at most 2.8 dB | 1.74 dB | | |
 | Wake-up, stretch | at most 300 ns | 49.3 ns | | |
 | S21 at 5.8 GHz in bypass | at least -8 dB | -4.12 dB | -5.17 dB | slow_hot |
@@ -85,7 +85,7 @@ Every figure below comes from the extracted cells: lna_core drawn by layout/lna_
 | Largest tone through a BYP edge, above the larger settled level | at most 1 dB | 0.028 dB | 0.034 dB | slow_hot |
 | NF at tt in gain mode with the bypass in place (stretch, missed) | at most 1.70 dB | 1.74 dB | | |
 
-Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.91 to 2.98 measured). The bypass rows are judged on the extracted core and lna_mode with lna_bypass as its schematic, since lna_bypass is not drawn into the sign-off yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The NF stretch row for gain mode with the bypass in place is missed by 0.04 dB at tt since the ESD pair and the detune switch's extracted junctions (doc/notes/detune-switch-extracted.md). The drawn core also passes `signoff run signoff/lna_core.toml` on its own (zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold), and lna_mode passes `signoff run signoff/lna_mode.toml` (DRC, LVS, and at least 20 ns of break before make on both BYP edges with its outputs loaded by the devices they drive). What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.92 to 2.97 measured). The bypass rows are judged on the extracted core and lna_mode with lna_bypass as its schematic, since lna_bypass is not drawn into the sign-off yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The NF stretch row for gain mode with the bypass in place is missed by 0.04 dB at tt since the ESD pair and the detune switch's extracted junctions (doc/notes/detune-switch-extracted.md). The drawn core also passes `signoff run signoff/lna_core.toml` on its own (zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold), and lna_mode passes `signoff run signoff/lna_mode.toml` (DRC, LVS, and at least 20 ns of break before make on both BYP edges with its outputs loaded by the devices they drive). What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 

@@ -166,8 +166,8 @@ The overload rating is therefore -23 dBm at RFIN in gain mode, for any time, and
 | S11, worst from 5.725 to 5.850 GHz | at most -9 | -16.9 | -19.0 | -20.8 | -12.7 | -14.9 | dB |
 | S22, worst from 5.725 to 5.850 GHz | at most -10 | -21.0 | -12.9 | -11.1 | -12.4 | -15.0 | dB |
 | Transient gain, -40 dBm tone after wake-up | at least 11 | 14.27 | 14.43 | 11.84 | 15.73 | 13.60 | dB |
-| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +3.1 | +0.5 | -0.2 | +0.4 | +0.6 | dBm |
-| IIP3, same tones, model | at least -12 | +3.3 | +0.9 | +0.0 | +0.7 | +0.8 | dBm |
+| IIP3, two tones at 5.80 and 5.81 GHz, transistors | | +1.3 | -1.1 | -1.3 | -0.5 | -0.2 | dBm |
+| IIP3, same tones, model | at least -12 | +1.6 | -0.7 | -1.1 | -0.2 | +0.1 | dBm |
 | Rollett K, least from 0.5 to 20 GHz | above 1 | 2.76 | 2.57 | 2.92 | 2.41 | 2.99 | |
 | abs(delta), largest from 0.5 to 20 GHz | below 1 | 0.872 | 0.871 | 0.863 | 0.873 | 0.871 | |
 | Rollett K with 100 pH a ground, k = 0.3, 25 pH shared | above 1 | 1.47 | 1.42 | 1.52 | 1.05 | 1.54 | |
@@ -197,14 +197,14 @@ These four come from the sparam, noise_band, stab and wake benches at tt on the 
 
 | Figure | tt | slow_hot | Unit | Source |
 |---|---|---|---|---|
-| IIP3, two tones 10 MHz apart at -35 dBm a tone | +3.1 | -0.2 | dBm | extracted (bench model, with the bypass) |
-| IIP3, same, from the model | +3.3 | +0.0 | dBm | model (bench model, with the bypass) |
+| IIP3, two tones 10 MHz apart at -35 dBm a tone | +1.3 | -1.3 | dBm | extracted (bench model, with the bypass) |
+| IIP3, same, from the model | +1.6 | -1.1 | dBm | model (bench model, with the bypass) |
 | IIP3 from the model, tones from -40 to -15 dBm a tone | +2.5 to +3.3 | +0.0 to -2.1 | dBm | model (`make linearity`) |
 | IIP3 from the model at -10 dBm a tone | +4.3 | none, the run stalls | dBm | model (`make linearity`) |
 | Input 1 dB compression point | -7.3 | -7.6 | dBm | extracted (`make linearity`) |
 | Input 1 dB compression point, from the model | -0.6 | -10.6 | dBm | model (`make linearity`) |
 
-slow_hot is the corner of least IIP3. The rows below the first two come from `make linearity` on the core before the bypass (doc/runs/model_linearity.txt, failures included), which has not been run again. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain rises by 0.03 dB up to -6 dBm and its 1 dB point lies 6.7 dB above the transistors', and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
+slow_hot is the corner of least IIP3. The first two rows are on the present design. Moving the detune switch into the core with the retune of Cex, Lb and Rcm, and drawing lna_mode, lowered the transistors' IIP3 by 1.4 dB at tt and slow_hot, as the model bench's runs on both designs in doc/runs/model_bench_changes.txt show. The rows below them come from `make linearity` on the core before the bypass (doc/runs/model_linearity.txt, failures included), which has not been run again. The model holds IIP3 within 0.4 dB of the transistors at the specification's two-tone level, but it is a polynomial fitted on the small-signal part of the compression curve, so it has no clipping. At tt its gain rises by 0.03 dB up to -6 dBm and its 1 dB point lies 6.7 dB above the transistors', and at slow_hot its 1 dB point is 3 dB below the transistors'. Use the extracted core's 1 dB point, which the same run gives at 4 dB steps. At slow_hot the model's slow third-order term outgrows gm at -10 dBm a tone and its transient stalls, which the record shows as a failed run.
 
 ![Compression on the extracted core and the model, and two-tone products from the model, at tt](linearity_tt.png)
 
@@ -257,7 +257,7 @@ The model carries its linear part exactly at 5.8 GHz only. Away from the band it
 
 ### Using the model
 
-`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` on one core (about 20 minutes: 1204 s for tt in the last `make model-example`, and 1253 to 1326 s a corner in CI, where it shares 8 cores with the other benches), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
+`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` (about 9 minutes on a busy machine, and 14.3 to 14.8 minutes a corner in the last clean-clone CI, where it shares 8 cores with the other benches; the bench runs two single-thread transients at a time), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
 
 The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a subcircuit lna_core with the drawn core's ports, so it takes the place of the core's netlist. Its ports, in order:
 

@@ -11,7 +11,7 @@ Figures as `signoff run signoff/lna.toml` printed them, with lna_core, lna_mode 
 | wake_vcas | ns | 29.36 | 33.91 | 32 | 24.21 | 25.41 |
 | pdown | uA |  |  |  |  | 0.002674 |
 | power | mW | 8.116 |  |  |  |  |
-| iip3 | dBm | 1.742 | -0.8506 | -1.248 | -0.1145 | 0.3639 |
+| iip3 | dBm | 1.603 | -0.7128 | -1.09 | -0.2058 | 0.08042 |
 | nf_stretch | dB | 1.738 |  |  |  |  |
 | wake_stretch | ns | 49.31 |  |  |  |  |
 | func_tt | dB | 14.27 |  |  |  |  |
@@ -19,6 +19,8 @@ Figures as `signoff run signoff/lna.toml` printed them, with lna_core, lna_mode 
 | k |  | 2.764 | 2.574 | 2.922 | 2.414 | 2.987 |
 | delta |  | 0.8717 | 0.8711 | 0.8633 | 0.8728 | 0.8713 |
 | model_s21 | dB | 0.00325 | 0.00474 | 0.00042 | 0.00922 | 0.00087 |
+| byp_iip3 | dBm | 28.26 | 26.86 | 25.07 | 30.7 | 28.56 |
+| byp_im3_slope |  | 2.936 | 2.937 | 2.938 | 2.917 | 2.984 |
 | s22 | dB | -20.99 | -12.92 | -11.11 | -12.37 | -15.03 |
 | ic1 | mA | 3.399 | 3.342 | 3.314 | 3.469 | 3.454 |
 | vce1 | V | 0.623 | 0.498 | 0.577 | 0.6679 | 0.7604 |
@@ -29,9 +31,9 @@ Figures as `signoff run signoff/lna.toml` printed them, with lna_core, lna_mode 
 | iref_wake | V | 0.9185 | 0.9852 | 0.9495 | 0.8803 | 0.8448 |
 | iref_pdown | V | 0.9183 | 0.9849 | 0.9494 | 0.8801 | 0.8448 |
 | supply_q |  | 1.26 | 1.281 | 1.288 | 1.269 | 1.293 |
-| iip3_transistor | dBm | 1.436 | -1.199 | -1.446 | -0.4544 | 0.1072 |
-| im3_slope |  | 2.977 | 2.916 | 2.936 | 2.928 | 3.002 |
-| iip3_model | dB | 0.3057 | 0.3483 | 0.198 | 0.3399 | 0.2567 |
+| iip3_transistor | dBm | 1.322 | -1.066 | -1.295 | -0.5405 | -0.1741 |
+| im3_slope |  | 2.95 | 2.949 | 2.974 | 2.924 | 2.935 |
+| iip3_model | dB | 0.281 | 0.353 | 0.2042 | 0.3348 | 0.2546 |
 | ic1_model | mA | 3.399 | 3.342 | 3.315 | 3.469 | 3.455 |
 | byp_s21 (byp=1) | dB | -4.115 | -3.907 | -5.171 | -3.416 | -4.401 |
 | byp_s11 (byp=1) | dB | -25.35 | -24.26 | -30.4 | -23.12 | -26.98 |
@@ -43,8 +45,6 @@ Figures as `signoff run signoff/lna.toml` printed them, with lna_core, lna_mode 
 | byp_settle | ns | 115.1 | 137.2 | 150.6 | 87.17 | 97.02 |
 | byp_peak_rise | dB | 0.02822 | 0.03225 | 0.03363 | 0.01863 | 0.02254 |
 | byp_peak_fall (edge=0) | dB | 0.003659 | 0.005592 | 0.01015 | 0.001371 | 0.002419 |
-| byp_iip3 | dBm | 28.26 | 26.86 | 25.07 | 30.7 | 28.56 |
-| byp_im3_slope |  | 2.936 | 2.937 | 2.938 | 2.917 | 2.984 |
 | nf_byp_stretch | dB | 1.738 |  |  |  |  |
 
 Mismatch, over fixed seeds:
