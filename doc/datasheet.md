@@ -30,7 +30,7 @@ A switched bypass gain step serves strong signals. With BYP high while EN is hig
                          CSH ── SSH (on in gain mode) ── VSSO
 ```
 
-The drawn core (lna_core, about 317 by 153 um) holds every device but the coils. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core and the drawn lna_mode (about 92 by 31 um), each extracted with its capacitance, with lna_bypass as its schematic, between the lumped coils and 80 fF pads that carry the kit's 2 kV ESD pair. Figures from a recorded run made before the ESD pair or before the detune switch moved into the core say so.
+The drawn core (lna_core, about 317 by 153 um) holds every device of the amplifier but the coils, the detune switch included. Lb, Le and the tapped coil L1 + L2 are left to the chip, as lumped models in ip/coils.spice with the values in ip/lna.spice, and so are the bond pads. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the model. "Extracted" means the drawn core and the drawn lna_mode (about 92 by 31 um), each extracted with its capacitance, with lna_bypass as its schematic, between the lumped coils and 80 fF pads that carry the kit's 2 kV ESD pair. Figures from a recorded run made before the ESD pair or before the detune switch moved into the core say so.
 
 ## Pins
 
