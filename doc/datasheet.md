@@ -257,7 +257,7 @@ The model carries its linear part exactly at 5.8 GHz only. Away from the band it
 
 ### Using the model
 
-`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` (about 9 minutes on a busy machine, and 14.3 to 14.8 minutes a corner in the last clean-clone CI, where it shares 8 cores with the other benches; the bench runs two single-thread transients at a time), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
+`make model-card CORNER=tt` runs the model bench at one corner through `signoff sim` (about 9 minutes on a busy machine, and 12.6 to 14.8 minutes a corner in the last two clean-clone CIs, where it shares 8 cores with the other benches; the bench runs two single-thread transients at a time), and writes the fitted card to build/model/tt/lna_core_model.spice and the compiled model to build/model/lna_core.osdi. The card's first lines name the corner, the make target and the netlist it was fitted to, which is the extracted core of that run. The target builds the layout first and fails if the bench wrote no card. Cards are built, not committed, because they follow the drawn core.
 
 The card holds the model's parameters (`.model lna_core_fit lna_core_va`) and a subcircuit lna_core with the drawn core's ports, so it takes the place of the core's netlist. Its ports, in order:
 
