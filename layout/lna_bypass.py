@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from switch import FINGER_PITCH, M1, M2, M3, M4, M5, ROW_EXTRA, TM1, TM2, Sheet, Switch, mim, rppd  # noqa: E402
+from switch import FINGER_PITCH, M1, M2, M3, M4, M5, ROW_EXTRA, TM1, TM2, Sheet, Switch, kit_layout, mim, rppd  # noqa: E402
 
 # Device sizes, as in ip/lna_bypass.spice but with 5 um fingers. The detune switch
 # is not drawn here, since it moves into lna_amp.
@@ -40,9 +40,7 @@ RES_W = 0.5
 # by 6 um, 0.034 ohm at 0.0145 ohm/sq) and the Metal5 bar from CAMP's bottom plate to
 # COUT's (16 um long, about 34 um wide, 0.048 ohm at 0.103 ohm/sq).
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout = kit_layout()
 sheet = Sheet(layout, "lna_bypass")
 
 ARM_Y = 84.0       # bottom of the through path's row

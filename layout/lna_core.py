@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import CUT, M1, M2, M3, M4, M5, METAL, TM1, TM2, Sheet, grid  # noqa: E402,F401
+from sheet import CUT, M1, M2, M3, M4, M5, METAL, TM1, TM2, Sheet, grid, kit_layout  # noqa: E402,F401
 
 # Device sizes, as in ip/lna_*.spice
 Q1_COUNT, Q1_EMITTERS = 12, 3           # XQ1A..XQ1L
@@ -47,9 +47,7 @@ RGDET_W, RGDET_L = 0.5, 39.0                    # XRGDET
 # Layers
 GATPOLY, CONT, NWELL, PSD, THICK_OXIDE, MIM = (5, 0), (6, 0), (31, 0), (14, 0), (44, 0), (36, 0)
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout = kit_layout()
 sheet = Sheet(layout, "lna_core")
 top = sheet.top
 rect, metal, cuts, stack, pin = sheet.rect, sheet.metal, sheet.cuts, sheet.stack, sheet.pin

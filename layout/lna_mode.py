@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import CUT, M1, M2, M3, M4, M5, METAL, TM1, TM2, Sheet, grid  # noqa: E402,F401
+from sheet import CUT, M1, M2, M3, M4, M5, METAL, TM1, TM2, Sheet, grid, kit_layout  # noqa: E402,F401
 
 # Layers
 GATPOLY, CONT, NWELL, PSD, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (14, 0), (44, 0)
@@ -125,9 +125,7 @@ TRACKS = {
 }
 RAILS = ("VCC", "VSS")
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout = kit_layout()
 sheet = Sheet(layout, "lna_mode")
 top = sheet.top
 rect, metal, cuts, stack, pin = sheet.rect, sheet.metal, sheet.cuts, sheet.stack, sheet.pin
@@ -194,6 +192,19 @@ segment[1] = x - GAP
 segments.append(segment)
 RIGHT = x + 2.4
 
+def gate_strap(fingers, y, level):
+    """Contacts on the gate bar at y, a Metal1 strap over them and a via up to level;
+    returns where the gate meets its track."""
+    first, last = fingers[0], fingers[-1]
+    for finger in fingers:
+        middle = finger.center().x
+        rect(CONT, middle - 0.08, y + 0.13, middle + 0.08, y + 0.29)
+    metal(M1, first.left - 0.03 if len(fingers) > 1 else first.center().x - 0.13, y + 0.03,
+          last.right + 0.03 if len(fingers) > 1 else first.center().x + 0.13, y + 0.39)
+    via(first.center().x, y + 0.21, M1, level)
+    return first.center().x, y + 0.21, level
+
+
 # Terminals: (net, x, y, metal) where each net meets its track
 terminals = []
 
@@ -212,13 +223,7 @@ for name, device in placed.items():
         first, last = fingers[0], fingers[-1]
         y = first.bottom - 0.42
         rect(GATPOLY, first.left, y, last.right, first.bottom + 0.1)
-        for finger in fingers:
-            middle = finger.center().x
-            rect(CONT, middle - 0.08, y + 0.13, middle + 0.08, y + 0.29)
-        metal(M1, first.left - 0.03 if len(fingers) > 1 else first.center().x - 0.13, y + 0.03,
-              last.right + 0.03 if len(fingers) > 1 else first.center().x + 0.13, y + 0.39)
-        via(first.center().x, y + 0.21, M1, M2)
-        terminals.append((device.gate, first.center().x, y + 0.21, M2))
+        terminals.append((device.gate, *gate_strap(fingers, y, M2)))
     else:
         # nmos: sources on VSS drop to the rail, the rest climb on a stack to Metal4
         for strip, net in zip(strips, device.nets):
@@ -232,13 +237,7 @@ for name, device in placed.items():
         first, last = fingers[0], fingers[-1]
         y = first.top
         rect(GATPOLY, first.left, first.top - 0.1, last.right, y + 0.42)
-        for finger in fingers:
-            middle = finger.center().x
-            rect(CONT, middle - 0.08, y + 0.13, middle + 0.08, y + 0.29)
-        metal(M1, first.left - 0.03 if len(fingers) > 1 else first.center().x - 0.13, y + 0.03,
-              last.right + 0.03 if len(fingers) > 1 else first.center().x + 0.13, y + 0.39)
-        via(first.center().x, y + 0.21, M1, M4)
-        terminals.append((device.gate, first.center().x, y + 0.21, M4))
+        terminals.append((device.gate, *gate_strap(fingers, y, M4)))
 
 # Resistor heads climb to Metal4
 for name, resistor in holds.items():

@@ -14,6 +14,14 @@ def grid(value):
     return round(value / 0.005) * 0.005
 
 
+def kit_layout():
+    """An empty layout on the kit's 1 nm grid, with the technology its PCells need."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
 class Sheet:
     """One top cell of a layout and the shapes drawn into it."""
 

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import GATPOLY, CONT, THICK_OXIDE, MIM, METAL, M1, M2, M3, M4, M5, TM1, TM2, Sheet  # noqa: E402,F401
+from sheet import GATPOLY, CONT, THICK_OXIDE, MIM, METAL, M1, M2, M3, M4, M5, TM1, TM2, Sheet, kit_layout  # noqa: E402,F401
 
 # Sheet resistance at the high-resistance corner, ohm per square (the kit's Magic extraction deck)
 SHEET = {M1: 0.135, M2: 0.103, M3: 0.103, M4: 0.103, M5: 0.103, TM1: 0.021, TM2: 0.0145}

@@ -2,10 +2,8 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from switch import M1, M2, M3, M5, Sheet, Switch  # noqa: E402
+from switch import M1, M2, M3, M5, Sheet, Switch, kit_layout  # noqa: E402
 
 # name: width, finger, rows (um)
 TRIALS = {
@@ -19,9 +17,7 @@ TRIALS = {
 
 os.makedirs("build/layout/trials", exist_ok=True)
 for name, (width, finger, rows) in TRIALS.items():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = kit_layout()
     sheet = Sheet(layout, name)
     switch = Switch(sheet, width, finger, rows, x=8.0, y=5.0, bus_top=M3)
 
