@@ -303,7 +303,7 @@ The drawn core with its model and datasheet was reviewed as built by two reviewe
    * - R39
      - With the reference on, a 1 us EN edge runs Q2 at 1.66 V while it conducts at slow_hot, and the fix was a datasheet limit on EN's edge.
      - serious
-     - EN and BYP reach the core through Schmitt triggers in lna_mode, so the core's own enable (AMPEN) switches in under 0.5 ns whatever EN's slope, and the datasheet's limit on EN's edge is retired. With 10 us edges on EN and on BYP the largest Vce2 while Q2 conducts is 1.31 V, at slow_cold.
+     - EN and BYP reach the core through Schmitt triggers in lna_mode, so the core's own enable (AMPEN) switches in under 0.5 ns whatever EN's slope. With 10 us edges on EN and on BYP the largest Vce2 while Q2 conducts is 1.31 V, at slow_cold.
      - ``make slow-edges`` (doc/runs/slow_edges.txt, five corners), ``make mode`` (doc/runs/mode.txt), and ``make sequence``, case seq_en_slow.
    * - R40
      - A 20 ns EN pulse in sleep charges MID to about 0.4 V and leaves it there, so the next wake-up starts from another state.
@@ -486,6 +486,11 @@ The bypass as built was reviewed with lna_mode and lna_bypass as schematics besi
      - serious
      - The transistors' and the model's compression levels run 61 ns (was 150 ns) with the steady gain read from 30 to 60 ns, the two-tone levels run 0.15 us (was 0.25 us) at a 3 ps step limit (was 2 ps) with the tones ramped over 20 ns, and the levels of one kind run two at a time, each ngspice on one thread. The bypass's two-tone bench is scheduled beside the model bench rather than after it. Every printed figure is recorded before and after at tt and slow_hot.
      - doc/runs/model_bench_changes.txt; each bench's longest run and CI's wall time in the closing note.
+   * - R56
+     - 10 us ramps on EN or BYP miss the 1 us settling rows (1.50 to 1.87 us).
+     - serious
+     - The datasheet limits EN's and BYP's edges (Operating conditions).
+     - ``make slow-edges``, ``make mode``.
 
 What is covered now
 -------------------

@@ -1,6 +1,6 @@
 # coupledemitter-lna
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band (5.725 to 5.850 GHz) on IHP SG13G2, for a receiver that sleeps between bursts. It runs from 1.71 to 1.89 V over -20 to 85 C, wakes from EN in well under a microsecond and draws next to nothing asleep.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band (5.725 to 5.850 GHz) on IHP SG13G2, for a receiver that sleeps between bursts. It runs from 1.71 to 1.89 V over -20 to 85 C, wakes in well under a microsecond from a fast EN edge and draws next to nothing asleep.
 
 The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex), where Cin is Q1's own input capacitance. A small K filters the noise of Q1's base and emitter resistances and makes the degeneration coil Le large enough to draw, at the price of effective fT. The output is matched to 50 ohm by a tapped coil. Q1 is biased by a diode-connected npn13G2 mirror through an rppd feed resistor. The kit draws one mismatch factor for each npn13G2 instance, so Q1 is twelve instances and Qref eight, and two sg13_hv mirrors turn the 100 uA reference round and multiply it by 7.75 to feed them. The cascode base is fed from a resistor divider, and sg13_hv switches driven from EN turn everything off.
 
@@ -46,6 +46,8 @@ Double lines are the coils, lumped models outside the drawn core. Everything els
 
 Every figure below comes from the extracted cells: lna_core drawn by layout/lna_core.py and lna_mode drawn by layout/lna_mode.py, each extracted with its capacitance, with lna_bypass as its schematic, between the lumped coils and the bench's pads, each pad carrying the kit's 2 kV ESD pair. The three model rows come from the Verilog-A model fitted to that extracted core at the same corner. It was printed by `signoff run signoff/lna.toml` at the five corners of the specification. signoff marks each of these rows "met on the schematic", because the coils, which the specification keeps outside the drawn core, have no layout; the core itself is the extracted netlist. The full table of every row at every corner is doc/results.md, made by `make results` from the same run.
 
+These figures hold for lna_bypass's schematic switches only, in both modes. The first cut that layout/lna_bypass.py draws, extracted with its capacitance in place of the schematic, fails three rows of the specification in gain mode: S21 at slow_hot, S11, and stability, with Rollett K below 1 at fast_cold. Bypass S22 fails its -9 dB row too. That comes from a run on a copy of the tree, not recorded in the project. The extracted trial switches of the note Extracted bypass switches, put into lna_bypass on a copy of the tree, had already read gain-mode S11 of -8.7 dB at fast_hot and bypass S22 of -3.4 dB at tt. The path must be re-matched on the drawn switches before lna_bypass can be listed, and signoff/pending keeps it open under layout-bypass.
+
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | S21 at 5.8 GHz | at least 11 dB | 14.33 dB | 11.94 dB | slow_hot |
@@ -85,7 +87,7 @@ Every figure below comes from the extracted cells: lna_core drawn by layout/lna_
 | Largest tone through a BYP edge, above the larger settled level | at most 1 dB | 0.028 dB | 0.034 dB | slow_hot |
 | NF at tt in gain mode with the bypass in place (stretch, missed) | at most 1.70 dB | 1.74 dB | | |
 
-Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.92 to 2.97 measured). The bypass rows are judged on the extracted core and lna_mode with lna_bypass as its schematic, since lna_bypass is not drawn into the sign-off yet; what the bypass costs gain mode is listed in doc/notes/bypass-output.md. The NF stretch row for gain mode with the bypass in place is missed by 0.04 dB at tt since the ESD pair and the detune switch's extracted junctions (doc/notes/detune-switch-extracted.md). The drawn core also passes `signoff run signoff/lna_core.toml` on its own (zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold), and lna_mode passes `signoff run signoff/lna_mode.toml` (DRC, LVS, and at least 20 ns of break before make on both BYP edges with its outputs loaded by the devices they drive). What is not met is listed in signoff/pending, which CI prints.
+Ic1 is 3.40 mA at tt and stays between 3.31 and 3.47 mA over the corners. The transistor IIP3 comes from two tones of -35 dBm, with the third-order slope held between 2.5 and 3.5 (2.92 to 2.97 measured). What the bypass's schematic costs gain mode is listed in doc/notes/bypass-output.md. The NF stretch row for gain mode with the bypass in place is missed by 0.04 dB at tt since the ESD pair and the detune switch's extracted junctions (doc/notes/detune-switch-extracted.md). The drawn core also passes `signoff run signoff/lna_core.toml` on its own (zero DRC errors in the kit's deck, an LVS match, and Ic1 on the extracted core at tt, slow_hot and fast_cold), and lna_mode passes `signoff run signoff/lna_mode.toml` (DRC, LVS, and at least 20 ns of break before make on both BYP edges with its outputs loaded by the devices they drive). What is not met is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -123,8 +125,8 @@ model/lna_core.va is a Verilog-A model of the drawn core, compiled with OpenVAF 
 | VCC | supply, 1.71 to 1.89 V |
 | VSS | input-stage ground and substrate, on bonds of its own |
 | VSSO | output-stage ground for the tank and the supply decoupling, on bonds of its own |
-| EN | enable, CMOS at VCC levels with a Schmitt input, high for active |
-| BYP | bypass, CMOS at VCC levels with a Schmitt input, high for the bypass while EN is high |
+| EN | enable, CMOS at VCC levels with a Schmitt input, high for active, with a rising edge that passes the Schmitt threshold in time for the 1 us wake-up (datasheet, Operating conditions) |
+| BYP | bypass, CMOS at VCC levels with a Schmitt input, high for the bypass while EN is high, with a falling edge that passes the Schmitt threshold in time for the 1 us return to gain mode (same table) |
 | IREF | 100 uA reference into the IP, on only while EN is high and BYP low |
 
 The benches return each ground through 50 pH of bonds, coupled to the other's by k = 0.3, and both through 10 pH shared. With 100 pH on each ground, k = 0.3 and 25 pH shared, the least K is 1.05 at fast_cold (row k_ground). `make ground` records the figures from 50 to 150 pH with the bonds coupled by 0, 0.3 or 0.5 and 25 pH shared, in gain mode and in bypass (doc/runs/ground_returns.txt, extracted core with the bypass's schematics, before the ESD pair and the detune switch's move into the core, not run again since). At 50 pH on each ground, coupled by 0 to 0.5 with 25 pH shared, gain mode keeps K at 1.49 or more (k = 0.5, fast_cold), S22 at -11.0 dB or better and S11 at -11.3 dB or better (both uncoupled, fast_cold), and bypass keeps K at 1.10 (fast_cold; the path is passive) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH gain mode's S11 reaches -8.4 dB and S22 -8.9 dB with the bonds uncoupled, and K falls to 0.97 with them coupled by 0.5, so the limit of 50 pH a ground stands (doc/notes/ground-bonds-after-resize.md).

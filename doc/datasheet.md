@@ -1,8 +1,8 @@
 # coupledemitter-lna datasheet
 
-coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes from EN in under 60 ns and draws under 3 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.62, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
+coupledemitter-lna is a hard-macro low-noise amplifier for the upper 5 GHz WLAN band, 5.725 to 5.850 GHz, on IHP SG13G2. It runs from 1.71 to 1.89 V over -20 to 85 C, draws 8.1 mW awake, wakes in under 60 ns from a fast EN edge and draws under 3 nA asleep. The amplifier is an inductively degenerated cascode of npn13G2 devices. A MIM capacitor Cex across Q1's base and emitter sets K = Cin/(Cin + Cex) near 0.62, which lowers the noise of Q1's base resistance and makes the degeneration coil Le large enough to draw. The output is matched to 50 ohm by a tapped coil, so RFIN and RFOUT both face 50 ohm and are DC-blocked inside. Q1 is biased from the 100 uA reference by a mirror whose npn13G2 side is eight Qref instances against Q1's twelve, because the kit draws one mismatch factor for each instance. Two sg13_hv mirrors turn the reference round and multiply it by 7.75 to feed them, which holds Ic1's sigma near 3 % of its mean.
 
-A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.4 to 5.2 dB of loss, a gain step of 18.4 dB at tt. The core, which holds the detune switch, and the mode decode (lna_mode) are drawn and extracted. The bypass path (lna_bypass) is still a schematic with estimated wire loads, so every bypass figure below comes from the extracted core and lna_mode beside that schematic.
+A switched bypass gain step serves strong signals. With BYP high while EN is high, the amplifier sleeps and RFIN reaches RFOUT through a passive path of sg13_hv switches with 3.4 to 5.2 dB of loss, a gain step of 18.4 dB at tt. The core, which holds the detune switch, and the mode decode (lna_mode) are drawn and extracted. The bypass path (lna_bypass) is still a schematic with estimated wire loads, so every figure below, in both modes, comes from the extracted core and lna_mode beside that schematic and holds for the schematic's switches only. The first cut that layout/lna_bypass.py draws, extracted with its capacitance in its place, fails three rows of the specification in gain mode: S21 at slow_hot, S11, and stability, with Rollett K below 1 at fast_cold. Bypass S22 fails its -9 dB row too. That comes from a run on a copy of the tree, not recorded in the project, and the path must be re-matched on the drawn switches before the macro is assembled.
 
 ```
                                                             VCC
@@ -56,16 +56,18 @@ VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF ac
 | Temperature | | -20 | 85 | C |
 | Reference current into IREF | awake | | 100 | uA |
 | IREF pin voltage, reference compliance | awake and in transitions | | 1.2 | V |
+| EN rising, from its 50 % point to 1.24 V | Ic1 and VCAS settled 1 us after EN rises | | 0.94 | us |
+| BYP falling, from its 50 % point to 0.54 V | Ic1 and VCAS settled 1 us after BYP falls | | 0.89 | us |
 | Input power at RFIN, gain mode | Q2's Vce held under 1.6 V | | -30 | dBm |
 | Input power at RFIN, bypass | path within 1 dB of its small-signal gain, ESD protection not included | | +18 | dBm |
 | VSS and VSSO bonds, each | coupled by 0 to 0.5, 25 pH shared | | 50 | pH |
 | VCC bond | with 0.2 ohm, to a stiff board supply | | 1 | nH |
 
-The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). The run covers both modes with the bypass in place, but it was made before the RF pads carried the ESD pair and before the detune switch moved into the core, and has not been run again. On the present design the row k_ground (100 pH each, coupled by 0.3, 25 pH shared) reads 1.05 at fast_cold in `signoff run signoff/lna.toml`. With 50 pH on each ground and 25 pH shared, coupled by 0 to 0.5, gain mode's worst S22 is -11.0 dB and its worst S11 -11.3 dB (both uncoupled, fast_cold), and its least K 1.49 (coupled by 0.5, fast_cold); in bypass K stays at 1.10 (fast_cold, a passive path) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH each, coupled by 0.3, K is 1.28 (row k_ground), but uncoupled S11 reaches -8.4 dB and S22 -8.9 dB at fast_cold, and coupled by 0.5 K falls to 0.97 (the resized core before the bypass gave 0.94, doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit in gain mode is the receiver's largest signal, where Q2's peak Vce was 1.35 V at fast_cold on the core before the bypass (`make datasheet-runs`, doc/runs/func_max.txt, extracted) and 1.37 V with the bypass in place (`make overload`, below).
+The package limit comes from S22 and, with strongly coupled bonds, from stability. Q1's signal current returns on VSS and the tank's on VSSO, so the loop between the grounds sits in the output path (`make ground`, doc/runs/ground_returns.txt, extracted). The run covers both modes with the bypass in place, but it was made before the RF pads carried the ESD pair and before the detune switch moved into the core, and has not been run again. On the present design the row k_ground (100 pH each, coupled by 0.3, 25 pH shared) reads 1.05 at fast_cold in `signoff run signoff/lna.toml`. With 50 pH on each ground and 25 pH shared, coupled by 0 to 0.5, gain mode's worst S22 is -11.0 dB and its worst S11 -11.3 dB (both uncoupled, fast_cold), and its least K 1.49 (coupled by 0.5, fast_cold); in bypass K stays at 1.10 (fast_cold, a passive path) and S22 at -10.7 dB or better (fast_hot) at every inductance run. At 100 pH each, uncoupled S11 reaches -8.4 dB and S22 -8.9 dB at fast_cold, and coupled by 0.5 K falls to 0.97 (the resized core before the bypass gave 0.94, doc/notes/ground-bonds-after-resize.md). The benches themselves use 50 pH each, coupled by 0.3, with 10 pH shared. Place the VSS and VSSO down-bonds side by side, about 150 um apart, on to the paddle. The VCC bond of 1 nH meets the on-die Cdd with its damping branch at a Q of 1.29 at worst (row supply_q). The -30 dBm input limit in gain mode is the receiver's largest signal, where Q2's peak Vce was 1.35 V at fast_cold on the core before the bypass (`make datasheet-runs`, doc/runs/func_max.txt, extracted) and 1.37 V with the bypass in place (`make overload`, below).
 
 ## Power-down and wake-up sequence
 
-Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN, with any edge up to the 10 us that was run (see Modes and the bypass gain step). To sleep, lower EN and turn the reference off together. While EN is low, or BYP is high, the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
+Bring VCC up with EN low and the reference off. To wake, raise EN and turn the reference on together, or turn the reference on first and then raise EN. The 1 us wake-up needs a fast EN edge, which passes the Schmitt trigger's rising threshold within the time given under Operating conditions. The benches' 2 ns edge does, and a 10 us ramp does not (see Modes and the bypass gain step). To sleep, lower EN and turn the reference off together. While EN is low, or BYP is high, the reference must be off. S2 shorts IREF to VSS when EN is low, so a reference left on draws its whole 100 uA through S2, fifty times the sleep limit.
 
 ![Waking and going to sleep at tt](timing_tt.png)
 
@@ -96,7 +98,7 @@ Each case was run on the extracted core at the five corners by `make sequence` (
 
 Ic1 here is I(Le) - I(Lb), which is Q1's collector current itself. With the reference 500 ns late, Q1 waits for it and then settles as in a normal wake-up. Left on while EN is low, the reference's current flows to VSS through S2. The glitch case falls at 147 ns, when Ic1 is about half way up, and the second rise settles as a fresh wake-up. The 20 ns pulse in sleep leaves MID at 0.19 to 0.41 V, since nothing discharges it while Q1 and Q2 are off, and the wake-up that follows settles within 55 ns, as a normal wake-up does. During the supply ramp Ic1 is within 2 % of its final value from about 9 us on, when VCC has reached about 1.6 V. VCAS follows VCC through the divider and is within 10 mV about 60 ns before the ramp ends at 10.1 us.
 
-With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), counted from EN's 50 % point and so still within the edge. Q2's largest Vce while it conducts is 1.46 V at slow_hot, within the 1.6 V of the vce2 rows. On the earlier core, whose Qref was fed straight from IREF, the same edge gave 1.66 V (doc/notes/en-slow-edge.md). These out-of-sequence cases were run on the core before the bypass was added, when EN drove the core directly; lna_mode's Schmitt input now stands between them, and 10 us edges are covered under Modes and the bypass gain step.
+With a 1 us EN edge Ic1 settles later at the fast corners (176 ns at fast_hot), counted from EN's 50 % point and so still within the edge. Q2's largest Vce while it conducts is 1.46 V at slow_hot, within the 1.6 V of the vce2 rows. On the earlier core, whose Qref was fed straight from IREF, the same edge gave 1.66 V (doc/notes/en-slow-edge.md). These out-of-sequence cases were run on the core before the bypass was added, when EN drove the core directly; lna_mode's Schmitt input now stands between them, and the 10 us edges run since are given under Modes and the bypass gain step.
 
 ## Modes and the bypass gain step
 
@@ -113,6 +115,7 @@ EN and BYP are Schmitt inputs on VCC. lna_mode makes AMPEN, the core's own enabl
 | BYP rising: AMPEN low to THRU high | 46.5 | 57.3 | 56.3 | 38.2 | 37.5 | ns |
 | BYP falling: THRU low to AMPEN high | 45.4 | 56.0 | 54.8 | 37.3 | 36.4 | ns |
 | EN rising to AMPEN, EN falling to AMPEN | 2.3, 2.7 | 2.6, 3.2 | 3.2, 3.7 | 1.8, 2.1 | 2.2, 2.5 | ns |
+| Schmitt thresholds, rising and falling (EN) | 1.20, 0.62 | 1.17, 0.55 | 1.15, 0.60 | 1.24, 0.65 | 1.23, 0.68 | V |
 | Schmitt thresholds, rising and falling (BYP) | 1.20, 0.62 | 1.18, 0.54 | 1.16, 0.60 | 1.24, 0.64 | 1.23, 0.67 | V |
 | lna_mode's own supply current, asleep, gain, bypass | | | | | 1.07, 2.12, 4.04 | nA |
 
@@ -138,7 +141,7 @@ The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted c
 
 The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no tone, and the tone rows from a -30 dBm tone carried through one edge from that mode's operating point. The path's own input 1 dB compression point is +20.5 dBm at tt and +18.8 dBm at slow_hot, read between the 2 dB steps of `make bypass-compression` (doc/runs/bypass_compression.txt, extracted): the gain falls by 0.01 dB (tt) and 0.02 dB (slow_hot) from -10 to 0 dBm, and by 0.33 and 0.63 dB at +15 dBm. Those runs predate the ESD pair in the benches' pads and have no ESD device on RFIN or RFOUT. The chip's protection, which the architecture expects to start conducting near +7 dBm, sets the bypass's real limit and must be added to the rating.
 
-EN and BYP need no particular edge. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, the largest Vce2 while Q2 conducts is 1.26 to 1.31 V (slow_cold), and Ic1 is within 2 % of its final value 1.50 to 1.87 us after the returning ramp's 50 % point, that is about 50 ns after the Schmitt input switches, about two thirds of the way along the ramp (`make slow-edges`, doc/runs/slow_edges.txt, extracted). The datasheet's earlier limit of 1 us on EN's edge is retired.
+The 1 us rows after EN rises and after BYP falls are met with the 2 ns edges of the benches, and not with slow edges. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, Ic1 was within 2 % of its final value 1.57 to 1.86 us after EN's returning ramp's 50 % point and 1.50 to 1.87 us after BYP's, which fails the specification's 1 us. The Schmitt input switches about two thirds of the way along such a ramp, and only then does the core start to settle. So EN must rise past 1.24 V, the highest of its rising thresholds, no later than 0.94 us after its 50 % point, and BYP must fall below 0.54 V, the lowest of its falling thresholds, no later than 0.89 us after its 50 % point (Operating conditions). These limits are the 1 us less the settling after a fast edge, 55 ns at worst after EN and 112 ns after BYP (rows wake_ic and byp_wake_ic), BYP's including the break before make. The same ramps hold the largest Vce2 while Q2 conducts at 1.26 to 1.31 V (slow_cold), so slow edges cost no stress. The ramps come from `make slow-edges` (doc/runs/slow_edges.txt), on the extracted core before the ESD pair and before the detune switch moved into it, with lna_mode and lna_bypass as schematics, and have not been run again. The thresholds come from `make mode` on the extracted lna_mode.
 
 ### Overload before BYP rises
 

@@ -14,4 +14,4 @@ No change to the circuit. The datasheet limits EN's rise time to 300 ns (10 to 9
 
 ## Since the mirror was resized
 
-With the sg13_hv mirror that now feeds Qref, the same bench gives at most 1.46 V at slow_hot with the 1 us edge, and 1.12 to 1.36 V at the other corners (`make sequence`, doc/runs/sequence.txt, extracted). S4 holds the pmos mirror's gate at VCC until EN comes within a threshold of VCC, so Qref gets its current late in the edge, when S3 is already well on. The datasheet's limit on EN's rise time is now 1 us, the edge that was run. Slower edges have not been run on this core.
+With the sg13_hv mirror that now feeds Qref, the same bench gives at most 1.46 V at slow_hot with the 1 us edge, and 1.12 to 1.36 V at the other corners (`make sequence`, doc/runs/sequence.txt, extracted). S4 holds the pmos mirror's gate at VCC until EN comes within a threshold of VCC, so Qref gets its current late in the edge, when S3 is already well on. The datasheet's limit on EN's rise time became 1 us, the edge that was run. Slower edges were not run on this core.
