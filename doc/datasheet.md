@@ -141,7 +141,7 @@ The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted c
 
 The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no tone, and the tone rows from a -30 dBm tone carried through one edge from that mode's operating point. The path's own input 1 dB compression point is +20.5 dBm at tt and +18.8 dBm at slow_hot, read between the 2 dB steps of `make bypass-compression` (doc/runs/bypass_compression.txt, extracted): the gain falls by 0.01 dB (tt) and 0.02 dB (slow_hot) from -10 to 0 dBm, and by 0.33 and 0.63 dB at +15 dBm. Those runs predate the ESD pair in the benches' pads and have no ESD device on RFIN or RFOUT. The chip's protection, which the architecture expects to start conducting near +7 dBm, sets the bypass's real limit and must be added to the rating.
 
-The 1 us rows after EN rises and after BYP falls are met with the 2 ns edges of the benches, and not with slow edges. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, Ic1 was within 2 % of its final value 1.57 to 1.86 us after EN's returning ramp's 50 % point and 1.50 to 1.87 us after BYP's, which fails the specification's 1 us. The Schmitt input switches about two thirds of the way along such a ramp, and only then does the core start to settle. So EN must rise past 1.24 V, the highest of its rising thresholds, no later than 0.94 us after its 50 % point, and BYP must fall below 0.54 V, the lowest of its falling thresholds, no later than 0.89 us after its 50 % point (Operating conditions). These limits are the 1 us less the settling after a fast edge, 55 ns at worst after EN and 112 ns after BYP (rows wake_ic and byp_wake_ic), BYP's including the break before make. The same ramps hold the largest Vce2 while Q2 conducts at 1.26 to 1.31 V (slow_cold), so slow edges cost no stress. The ramps come from `make slow-edges` (doc/runs/slow_edges.txt), on the extracted core before the ESD pair and before the detune switch moved into it, with lna_mode and lna_bypass as schematics, and have not been run again. The thresholds come from `make mode` on the extracted lna_mode.
+The 1 us rows after EN rises and after BYP falls are met with the 2 ns edges of the benches, and not with slow edges. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, Ic1 was within 2 % of its final value 1.57 to 1.86 us after EN's returning ramp's 50 % point and 1.50 to 1.87 us after BYP's, which fails the specification's 1 us. The Schmitt input switches about two thirds of the way along such a ramp, and only then does the core start to settle. The edge limits under Operating conditions therefore take EN's highest rising threshold and BYP's lowest falling threshold from the mode timing above, and allow each the 1 us less its settling after a fast edge, 55 ns at worst after EN and 112 ns after BYP (rows wake_ic and byp_wake_ic), BYP's including the break before make. The same ramps hold the largest Vce2 while Q2 conducts at 1.26 to 1.31 V (slow_cold), so slow edges cost no stress. The ramps come from `make slow-edges` (doc/runs/slow_edges.txt), on the extracted core before the ESD pair and before the detune switch moved into it, with lna_mode and lna_bypass as schematics, and have not been run again. The thresholds come from `make mode` on the extracted lna_mode.
 
 ### Overload before BYP rises
 
