@@ -239,10 +239,19 @@ bonds: layout
 	cat doc/runs/bonds.txt; exit $$status
 
 # lna_mode on its own with its loads at the five corners: 2 ns edges, then 10 us edges
-.PHONY: mode
+.PHONY: mode mode-crossings
 
 mode: layout
 	$(call record,mode.txt,lna_mode alone with its loads$(comma) 2 ns and 10 us edges on EN and BYP at the five corners,benches/records.toml,mode mode_slow --corner $(FIVE_CORNERS),on the extracted lna_mode)
+
+# EN's Schmitt thresholds (10 us edges on lna_mode alone) and the wake-up after a 2 ns
+# edge, at the twelve crossings of process, supply and temperature and at the six
+# crossings of make crossings, for the EN edge limit of the datasheet
+mode-crossings: layout
+	$(call record,mode_crossings.txt,mode_slow and wake at the twelve crossings of process$(comma) supply and temperature and the six of make crossings,benches/records.toml,mode_slow wake --corner $(GRID_CROSSINGS)$(comma)$(CROSSINGS),on the extracted core and lna_mode with lna_bypass as its schematic and the lumped coils)
+
+# fast_hot_low_supply, the twelfth, is one of CROSSINGS
+GRID_CROSSINGS := slow_cold,slow_hot,fast_cold,fast_hot,slow_cold_high_supply,slow_hot_high_supply,fast_cold_low_supply,typical_cold_low_supply,typical_hot_low_supply,typical_cold_high_supply,typical_hot_high_supply
 
 # Recorded runs of the bypass gain step: 10 us edges on EN (slow = 0) and on BYP
 # (slow = 1) at the five corners; a tone of -30 to 0 dBm held 2 us in gain mode before

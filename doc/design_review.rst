@@ -489,8 +489,8 @@ The bypass as built was reviewed with lna_mode and lna_bypass as schematics besi
    * - R56
      - 10 us ramps on EN or BYP miss the 1 us settling rows (1.50 to 1.87 us).
      - serious
-     - The datasheet limits EN's and BYP's edges (Operating conditions).
-     - ``make slow-edges``, ``make mode``.
+     - The datasheet limits EN's and BYP's edges (Operating conditions), EN's from its highest threshold over the crossings.
+     - ``make slow-edges``, ``make mode-crossings``.
 
 What is covered now
 -------------------

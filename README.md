@@ -108,7 +108,7 @@ make sim
 
 `make sim` runs every bench of signoff/lna.toml at tt but the model bench, the bypass benches and the model's short linear fit (model_fit) included, on JOBS cores (4 by default), and prints the table. On a clean clone it took 301 s with JOBS=4 on this 8-core machine, beside one other single-core run, before lna_mode was drawn. The model bench, which also runs the transistors' compression and two-tone transients, runs at one corner with `make model-card`, about 9 minutes a corner on a busy machine (doc/runs/model_bench_changes.txt). `make test` is what CI runs: the pytest suite, the kit-rule script on the drawn core, then `signoff run` on each configuration in signoff/, then signoff/pending.
 
-Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH, coupled by 0, 0.3 or 0.5, in gain mode and in bypass), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (six out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart, then the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot), `make bonds` (sparam at the five corners with the benches' bonds and with every bond shorted), `make mode` (the extracted lna_mode alone with its loads, 2 ns and 10 us edges, five corners), `make esd` (S11, S22, S21 and NF in both modes at the five corners with no ESD, the 2 kV and the 4 kV pair on the RF pads), `make bypass-runs` (10 us edges on EN and on BYP at the five corners, a tone of -30 to 0 dBm held 2 us in gain mode before BYP rises, the reference left on in bypass, and the bypass's compression), `make bypass-costs` (each element of the bypass at its cost in gain mode at slow_hot) and `make model-example CORNER=tt` (the model's example deck with the card of one corner, beside the sparam bench at that corner). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make switch-trials` draws trial sg13_hv switches of 200 and 600 um with 1, 2 and 5 um fingers (layout/switch_trials.py), extracts them and compares their on-resistance, off capacitance and capacitance to VSS at 5.8 GHz with the schematic's single device at tt and slow_hot, through its own configuration benches/switch_trials.toml. `make mismatch-shares` runs sparam over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
+Runs too long for CI are make targets that record what they print in doc/runs/, failures too: `make ground` (ground returns of 50 to 150 pH, coupled by 0, 0.3 or 0.5, in gain mode and in bypass), `make crossings` (the five short benches at the six crossings of the specification's ranges), `make tank-return` (the output tank at slow_hot with the drawn VSSO return's inductance and 30 fF more on COLL), `make iip3-transistor`, `make sequence` (six out-of-sequence cases of EN, IREF and VCC at the five corners), `make datasheet-runs` (Ic1 against Le's DC resistance, and Q2's peak Vce at -30 dBm), `make linearity` (the transistors' two-tone IIP3 with the tones 10, 40 and 100 MHz apart, then the model's compression to the 1 dB point and its two-tone products from -40 to -10 dBm a tone, at tt and slow_hot), `make bonds` (sparam at the five corners with the benches' bonds and with every bond shorted), `make mode` (the extracted lna_mode alone with its loads, 2 ns and 10 us edges, five corners), `make mode-crossings` (EN's and BYP's Schmitt thresholds on lna_mode alone and the wake-up after a 2 ns EN edge, at the twelve crossings of process, supply and temperature and the six crossings), `make esd` (S11, S22, S21 and NF in both modes at the five corners with no ESD, the 2 kV and the 4 kV pair on the RF pads), `make bypass-runs` (10 us edges on EN and on BYP at the five corners, a tone of -30 to 0 dBm held 2 us in gain mode before BYP rises, the reference left on in bypass, and the bypass's compression), `make bypass-costs` (each element of the bypass at its cost in gain mode at slow_hot) and `make model-example CORNER=tt` (the model's example deck with the card of one corner, beside the sparam bench at that corner). Their configuration, benches/records.toml, adds the crossings' corners and the benches of these runs to signoff/lna.toml and stays out of signoff/, so CI doesn't run it. `make switch-trials` draws trial sg13_hv switches of 200 and 600 um with 1, 2 and 5 um fingers (layout/switch_trials.py), extracts them and compares their on-resistance, off capacitance and capacitance to VSS at 5.8 GHz with the schematic's single device at tt and slow_hot, through its own configuration benches/switch_trials.toml. `make mismatch-shares` runs sparam over 30 seeds at tt with the mismatch of one kit device drawn at a time, on copies of the schematic, beside the extracted core with every device drawn. `make plots` draws the main curves at tt into doc/, and `make touchstone` writes a Touchstone file for each corner under build/touchstone/.
 
 The datasheet for a designer who integrates the macro is doc/datasheet.md: pins, operating and package limits, the power-down and wake-up sequence with the out-of-sequence cases, the electrical table, the curves, the sensitivities and the behavioural model.
 

@@ -56,7 +56,7 @@ VSS and VSSO are joined only off the die. A snubber of about 25 ohm with 1 pF ac
 | Temperature | | -20 | 85 | C |
 | Reference current into IREF | awake | | 100 | uA |
 | IREF pin voltage, reference compliance | awake and in transitions | | 1.2 | V |
-| EN rising, from its 50 % point to 1.24 V | Ic1 and VCAS settled 1 us after EN rises | | 0.94 | us |
+| EN rising, from its 50 % point to 1.28 V | Ic1 and VCAS settled 1 us after EN rises | | 0.94 | us |
 | BYP falling, from its 50 % point to 0.54 V | Ic1 and VCAS settled 1 us after BYP falls | | 0.89 | us |
 | Input power at RFIN, gain mode | Q2's Vce held under 1.6 V | | -30 | dBm |
 | Input power at RFIN, bypass | path within 1 dB of its small-signal gain, ESD protection not included | | +18 | dBm |
@@ -141,7 +141,7 @@ The bypass at the five corners, from `signoff run signoff/lna.toml` (extracted c
 
 The settling rows come from BYP rising at 0.3 us and falling at 1.3 us with no tone, and the tone rows from a -30 dBm tone carried through one edge from that mode's operating point. The path's own input 1 dB compression point is +20.5 dBm at tt and +18.8 dBm at slow_hot, read between the 2 dB steps of `make bypass-compression` (doc/runs/bypass_compression.txt, extracted): the gain falls by 0.01 dB (tt) and 0.02 dB (slow_hot) from -10 to 0 dBm, and by 0.33 and 0.63 dB at +15 dBm. Those runs predate the ESD pair in the benches' pads and have no ESD device on RFIN or RFOUT. The chip's protection, which the architecture expects to start conducting near +7 dBm, sets the bypass's real limit and must be added to the rating.
 
-The 1 us rows after EN rises and after BYP falls are met with the 2 ns edges of the benches, and not with slow edges. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, Ic1 was within 2 % of its final value 1.57 to 1.86 us after EN's returning ramp's 50 % point and 1.50 to 1.87 us after BYP's, which fails the specification's 1 us. The Schmitt input switches about two thirds of the way along such a ramp, and only then does the core start to settle. The edge limits under Operating conditions therefore take EN's highest rising threshold and BYP's lowest falling threshold from the mode timing above, and allow each the 1 us less its settling after a fast edge, 55 ns at worst after EN and 112 ns after BYP (rows wake_ic and byp_wake_ic), BYP's including the break before make. The same ramps hold the largest Vce2 while Q2 conducts at 1.26 to 1.31 V (slow_cold), so slow edges cost no stress. The ramps come from `make slow-edges` (doc/runs/slow_edges.txt), on the extracted core before the ESD pair and before the detune switch moved into it, with lna_mode and lna_bypass as schematics, and have not been run again. The thresholds come from `make mode` on the extracted lna_mode.
+The 1 us rows after EN rises and after BYP falls are met with the 2 ns edges of the benches, and not with slow edges. With 10 us ramps on EN (into sleep and back) and on BYP (into bypass and back), with the reference kept on over each ramp, Ic1 was within 2 % of its final value 1.57 to 1.86 us after EN's returning ramp's 50 % point and 1.50 to 1.87 us after BYP's, which fails the specification's 1 us. The Schmitt input switches about two thirds of the way along such a ramp, and only then does the core start to settle. The edge limits under Operating conditions therefore take EN's highest rising threshold and BYP's lowest falling threshold over the twelve crossings of process, supply and temperature and the six crossings of `make crossings`, and allow each the 1 us less its longest settling after a fast edge. EN's rising threshold rises with VCC and is lower with fast transistors, so it is highest at ss, 1.89 V and -20 C, at 1.27 V, and EN's limit counts to 1.28 V. EN's settling after a 2 ns edge is longest at ff, 1.89 V and -20 C with slow passives, at 58 ns. BYP's falling threshold is lowest at slow_cold, 0.54 V, over the crossings as over the five corners. BYP's settling, 112 ns with the break before make (row byp_wake_ic), is taken from the five corners and was not run at the crossings. The same ramps hold the largest Vce2 while Q2 conducts at 1.26 to 1.31 V (slow_cold), so slow edges cost no stress. The ramps come from `make slow-edges` (doc/runs/slow_edges.txt), on the extracted core before the ESD pair and before the detune switch moved into it, with lna_mode and lna_bypass as schematics, and have not been run again. The thresholds and EN's settling at the crossings come from `make mode-crossings` (doc/runs/mode_crossings.txt), on the extracted core and lna_mode with lna_bypass as its schematic.
 
 ### Overload before BYP rises
 
